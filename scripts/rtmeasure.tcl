@@ -325,3 +325,91 @@ proc ::rt::codes_after {table hits delay supply {window 0.5e-9} {codes 64}} {
     }
     return $result
 }
+
+# mean period over count periods from the first crossing at or after start
+proc ::rt::mean_period {crossings start count} {
+    if {$count < 1} {
+        error "count must be at least one period"
+    }
+    set first [lsearch -sorted -real -bisect $crossings $start]
+    if {$first < 0 || [lindex $crossings $first] < $start} {
+        incr first
+    }
+    set last [expr {$first + $count}]
+    if {$last >= [llength $crossings]} {
+        error "fewer than [expr {$count + 1}] crossings after [expr {$start * 1e9}] ns"
+    }
+    return [expr {([lindex $crossings $last] - [lindex $crossings $first]) / $count}]
+}
+
+proc ::rt::change_pct {reference value} {
+    if {$reference == 0} {
+        error "the reference is zero"
+    }
+    return [expr {100.0 * ($value - $reference) / $reference}]
+}
+
+# .ic lines that start the ring as a travelling wave, each phase one sixteenth of a period behind the last
+proc ::rt::ring_snapshot {supply} {
+    set lines {}
+    for {set index 0} {$index < 16} {incr index} {
+        set level [expr {0.75 * $supply - 0.25 * $supply * sin(6.283185307179586 * $index / 16.0)}]
+        lappend lines [format ".ic v(ph%d)=%.4f" $index $level]
+    }
+    return [join $lines \n]
+}
+
+# Ring phase lost to a hit, in seconds and positive when the ring runs late: the count crossings
+# after the hit has ended and settled, against those extrapolated from the count crossings before it.
+proc ::rt::phase_loss {crossings hit_start hit_end settle count} {
+    if {$count < 2} {
+        error "a period needs at least two crossings"
+    }
+    if {$hit_end <= $hit_start} {
+        error "the hit ends before it starts"
+    }
+    set before {}
+    set after {}
+    set index 0
+    foreach crossing $crossings {
+        if {$crossing < $hit_start} {
+            lappend before [list $index $crossing]
+        } elseif {$crossing >= $hit_end + $settle && [llength $after] < $count} {
+            lappend after [list $index $crossing]
+        }
+        incr index
+    }
+    if {[llength $before] < $count} {
+        error "[llength $before] crossings before the hit at [expr {$hit_start * 1e9}] ns, need $count"
+    }
+    if {[llength $after] < $count} {
+        error "[llength $after] crossings after the hit at [expr {$hit_start * 1e9}] ns, need $count"
+    }
+    set before [lrange $before end-[expr {$count - 1}] end]
+    lassign [lindex $before 0] first_index first_time
+    lassign [lindex $before end] last_index last_time
+    set period [expr {($last_time - $first_time) / ($last_index - $first_index)}]
+    set sum 0.0
+    foreach pair $after {
+        lassign $pair index time
+        set sum [expr {$sum + $time - ($last_time + ($index - $last_index) * $period)}]
+    }
+    return [expr {$sum / $count}]
+}
+
+# the value of largest magnitude, with its sign
+proc ::rt::worst_signed {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is no number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

@@ -309,4 +309,91 @@ test codes-after-level {a code bit between the logic levels fails} -body {
     dict set table v(code3) {0.9}
     ::rt::codes_after $table {0} 0 1.8
 } -returnCodes error -match glob -result {level 0.9*}
+test mean-period-window {the mean runs over count periods from the first crossing at or after start} -body {
+    set first [::rt::mean_period {0 4e-9 8e-9 12e-9 16e-9} 3e-9 2]
+    set second [::rt::mean_period {0 4e-9 8.2e-9 12.6e-9} 0 3]
+    list [near $first 4e-9 1e-15] [near $second 4.2e-9 1e-15]
+} -result {1 1}
+
+test mean-period-exact {a crossing exactly at start is the first one} -body {
+    near [::rt::mean_period {0 4e-9 9e-9} 4e-9 1] 5e-9 1e-15
+} -result 1
+
+test mean-period-short {too few crossings after start fail} -body {
+    ::rt::mean_period {0 4e-9 8e-9} 1e-9 2
+} -returnCodes error -match glob -result {fewer than 3 crossings*}
+
+test mean-period-count {a count of no periods fails} -body {
+    ::rt::mean_period {0 4e-9 8e-9} 0 0
+} -returnCodes error -match glob -result {count must be*}
+
+test change-pct-sign {a longer period is a positive change, a shorter one negative} -body {
+    list [near [::rt::change_pct 4e-9 4.008e-9] 0.2] [near [::rt::change_pct 4.008e-9 4e-9] -0.19960 1e-5]
+} -result {1 1}
+
+test change-pct-zero {a zero reference fails} -body {
+    ::rt::change_pct 0 4e-9
+} -returnCodes error -result {the reference is zero}
+
+test ring-snapshot-wave {each phase lags the one before, ph4 at the low level and ph12 at vdd} -body {
+    set lines [split [::rt::ring_snapshot 1.8] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 4] [lindex $lines 8] [lindex $lines 12] [lindex $lines 2]
+} -result {16 {.ic v(ph0)=1.3500} {.ic v(ph4)=0.9000} {.ic v(ph8)=1.3500} {.ic v(ph12)=1.8000} {.ic v(ph2)=1.0318}}
+
+proc ring_crossings {period count shift after} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $period}]
+        if {$time > $after} {
+            set time [expr {$time + $shift}]
+        }
+        lappend result $time
+    }
+    return $result
+}
+
+test phase-loss-late {a ring that runs 27 ps late after the hit has lost 27 ps} -body {
+    set crossings [ring_crossings 3.9e-9 8 27e-12 9e-9]
+    near [::rt::phase_loss $crossings 9e-9 10e-9 0.5e-9 2] 27e-12 1e-15
+} -result 1
+
+test phase-loss-early {a ring that runs ahead after the hit shows a negative loss} -body {
+    set crossings [ring_crossings 4e-9 8 -15e-12 9e-9]
+    near [::rt::phase_loss $crossings 9e-9 10e-9 0.5e-9 2] -15e-12 1e-15
+} -result 1
+
+test phase-loss-none {a ring the hit left alone loses nothing over several periods} -body {
+    set crossings [ring_crossings 4.1e-9 10 0 0]
+    near [::rt::phase_loss $crossings 13e-9 14e-9 0.5e-9 3] 0 1e-15
+} -result 1
+
+test phase-loss-inside {a crossing during the hit is skipped but still counted as a period} -body {
+    set crossings [ring_crossings 4e-9 8 10e-12 8.2e-9]
+    near [::rt::phase_loss $crossings 7.9e-9 8.5e-9 0.5e-9 2] 10e-12 1e-15
+} -result 1
+
+test phase-loss-after {too few crossings after the hit fail} -body {
+    ::rt::phase_loss {0 4e-9 8e-9 12e-9} 9e-9 10e-9 0.5e-9 2
+} -returnCodes error -match glob -result {1 crossings after the hit*}
+
+test phase-loss-before {too few crossings before the hit fail} -body {
+    ::rt::phase_loss {2e-9 12e-9 16e-9} 3e-9 4e-9 0.5e-9 2
+} -returnCodes error -match glob -result {1 crossings before the hit*}
+
+test phase-loss-backwards {a hit that ends before it starts fails} -body {
+    ::rt::phase_loss {0 4e-9 8e-9 12e-9 16e-9} 9e-9 8e-9 0.5e-9 2
+} -returnCodes error -result {the hit ends before it starts}
+
+test worst-signed-order {the value of largest magnitude keeps its sign in either order} -body {
+    list [::rt::worst_signed {3.0 -7.0 5.0}] [::rt::worst_signed {5.0 -7.0 3.0}] [::rt::worst_signed {-2.0 2.5}] [::rt::worst_signed {2.5 -2.0}]
+} -result {-7.0 -7.0 2.5 2.5}
+
+test worst-signed-garbled {a value that is no number fails} -body {
+    ::rt::worst_signed {1.0 x}
+} -returnCodes error -result {'x' is no number}
+
+test worst-signed-empty {no values fail} -body {
+    ::rt::worst_signed {}
+} -returnCodes error -result {no values}
+
 cleanupTests
