@@ -41,8 +41,8 @@ xhitb hitb_trunk vss vss vdd vdd hitb sky130_fd_sc_hd__inv_2
 cwirehit hit vss 2f $ estimated wire load
 cwirehitb hitb vss 2f $ estimated wire load
 
-x0 ph0 ph0 ph0 ph0 node0 node32 hit hitb en decision0 vdd vss rt_slice
-x32 ph8 ph8 ph8 ph8 node32 node0 hit hitb en decision32 vdd vss rt_slice
+x0 ph0 ph0 ph0 ph0 node0 pre0 pre32 common hit en decision0 vdd vss rt_slice
+x32 ph8 ph8 ph8 ph8 node32 pre32 pre0 common hit en decision32 vdd vss rt_slice
 xflop0 hitb decision0 code0 vdd vss rt_slice_ff
 xflop32 hitb decision32 code32 vdd vss rt_slice_ff
 

@@ -1,5 +1,5 @@
 * rt_slice
-.subckt rt_slice u0 u1 u2 u3 node partner hit hitb en decision vdd vss
+.subckt rt_slice u0 u1 u2 u3 node pre prepartner common hit en decision vdd vss
 
 * The units are 24 kohm. The ring then loses about 4 % of swing to them, a quarter unit with the node
 * load smooths the phase harmonics at about 130 ps, and each unit adds under 1 fF of poly.
@@ -8,12 +8,23 @@ xr1 node u1 vss sky130_fd_pr__res_high_po w=0.35 l=23
 xr2 node u2 vss sky130_fd_pr__res_high_po w=0.35 l=23
 xr3 node u3 vss sky130_fd_pr__res_high_po w=0.35 l=23
 
-* input pair
-xm1 drainp node tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.75 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long, 4 mV pair sigma in the kit model
-xm2 drainn partner tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.75 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long, 4 mV pair sigma in the kit model
+* The node drives only this half of a preamplifier, which stays biased through every hit. A latch
+* on the node itself moved its gate channel charge at each hit edge, and the ring lost phase.
+* Slice j and slice j + 32 share the other half through common.
+xp1 pre node common vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion for gain, 2 mV pair sigma
+xp2 pre vdd vss sky130_fd_pr__res_high_po w=0.35 l=23 $ 24 kohm, gain near 2
+xp3 common tailres vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, twice the shared tail, about 4 uA a slice
+xp4 tailres en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, leaks little in power-down
 
-* The input pair gains little before regeneration at a 1.35 V common mode, so 60 % of the nfet latch
-* mismatch reaches the input. Minimum-length nfets mismatch by about 44 mV in the kit model.
+* The preamplifier gate follows the node through its source, so it loads the node less than the latch
+* inputs did. This gate capacitor restores the former tap load, and with it the DAC range.
+xc1 vss node vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.85 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ line delay at code 16 within 5 ps of the former load at tt
+
+* input pair
+xm1 drainp prepartner tail vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ small load on the preamplifier, 6 mV pair sigma before its gain
+xm2 drainn pre tail vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ small load on the preamplifier, 6 mV pair sigma before its gain
+
+* regeneration
 xm3 outn outp drainp vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 mV pair sigma, still fast
 xm4 outp outn drainn vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 mV pair sigma, still fast
 xm5 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short, its offset hardly reaches the input
@@ -28,15 +39,6 @@ xm9 outp hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xm10 drainp hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, as slow as the drains fall
 xm11 drainn hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, as slow as the drains fall
 xm12 tail hit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as fast as the tail switch
-
-* The complementary stage copies the input stage and evaluates while hit is low, so node and partner
-* carry the same capacitance in both phases of hit and most of the kickback cancels.
-xd1 dummyp node dummytail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.75 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of xm1
-xd2 dummyn partner dummytail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.75 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of xm2
-xd3 dummytail hitb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of xm7
-xd4 dummyp hitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of xm10
-xd5 dummyn hitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of xm11
-xd6 dummytail hitb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of xm12
 
 * The outputs see one nand2 each, so the SR latch state never loads one side more than the other.
 * A latch loaded directly by the SR gates keeps its last decision beyond 10 mV of input.
