@@ -413,3 +413,24 @@ proc ::rt::worst_signed {values} {
     }
     return $worst
 }
+
+# worst signed time from each edge of a signal to the nearest edge of its complement, within a window
+proc ::rt::pair_skew {edges partner_edges window} {
+    if {[llength $edges] == 0} {
+        error "no edges"
+    }
+    set skews {}
+    foreach edge $edges {
+        set nearest ""
+        foreach partner $partner_edges {
+            if {$nearest eq "" || abs($partner - $edge) < abs($nearest - $edge)} {
+                set nearest $partner
+            }
+        }
+        if {$nearest eq "" || abs($nearest - $edge) > $window} {
+            error "the edge at [expr {$edge * 1e9}] ns has no partner within [expr {$window * 1e12}] ps"
+        }
+        lappend skews [expr {$edge - $nearest}]
+    }
+    return [::rt::worst_signed $skews]
+}

@@ -10,15 +10,17 @@ xr3 node u3 vss sky130_fd_pr__res_high_po w=0.35 l=23
 
 * The node drives only this half of a preamplifier, which stays biased through every hit. A latch
 * on the node itself moved its gate channel charge at each hit edge, and the ring lost phase.
-* Slice j and slice j + 32 share the other half through common.
-xp1 pre node common vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion for gain, 2 mV pair sigma
+* Slice j and slice j + 32 share the other half through common. The cascode keeps the latch load on
+* pre, which changes with hit, out of the Miller capacitance that the node sees.
+xp1 cascode node common vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion for gain, 2 mV pair sigma
+xp5 pre vdd cascode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate at vdd leaves the input device 0.4 V of drain
 xp2 pre vdd vss sky130_fd_pr__res_high_po w=0.35 l=23 $ 24 kohm, gain near 2
 xp3 common tailres vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, twice the shared tail, about 4 uA a slice
 xp4 tailres en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, leaks little in power-down
 
 * The preamplifier gate follows the node through its source, so it loads the node less than the latch
 * inputs did. This gate capacitor restores the former tap load, and with it the DAC range.
-xc1 vss node vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.85 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ line delay at code 16 within 5 ps of the former load at tt
+xc1 vss node vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.85 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ line delay at code 16 within 5 ps of the former load at tt
 
 * input pair
 xm1 drainp prepartner tail vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ small load on the preamplifier, 6 mV pair sigma before its gain

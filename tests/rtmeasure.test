@@ -396,4 +396,18 @@ test worst-signed-empty {no values fail} -body {
     ::rt::worst_signed {}
 } -returnCodes error -result {no values}
 
+test pair-skew-worst {the worst signed skew is found in either order} -body {
+    set late [::rt::pair_skew {1e-9 5e-9 9e-9} {0.995e-9 5.012e-9 9.003e-9} 100e-12]
+    set early [::rt::pair_skew {9e-9 5e-9 1e-9} {9.003e-9 5.012e-9 0.995e-9} 100e-12]
+    list [near $late -12e-12 1e-16] [near $early -12e-12 1e-16]
+} -result {1 1}
+
+test pair-skew-late {an edge after its partner gives a positive skew} -body {
+    near [::rt::pair_skew {1.03e-9} {1e-9 5e-9} 100e-12] 30e-12 1e-16
+} -result 1
+
+test pair-skew-missing {an edge without a partner inside the window fails} -body {
+    ::rt::pair_skew {1e-9 5e-9} {1e-9} 100e-12
+} -returnCodes error -match glob -result {the edge at 5.0 ns has no partner*}
+
 cleanupTests
