@@ -1,6 +1,8 @@
 SIGNOFF ?= signoff
-# a whole-circuit run holds about 3 GB, so five at once stay clear of a 24 GB machine
-JOBS ?= 5
+# one job a core, and no more than one for every 4 GB, because a whole-circuit run holds about 3 GB
+CORES := $(shell nproc)
+MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 4194304)}' /proc/meminfo)
+JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) )) | awk '{print ($$1 < 1) ? 1 : $$1}')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 

@@ -11,7 +11,7 @@ module rt_startup (
     output logic       lock
 );
 
-    localparam int WaitCompares   = 40;
+    localparam int WaitCompares   = 20;
     localparam int SettleCompares = 6;
     localparam int DecideCompares = 2;
     localparam int LoopCompares   = 24;

@@ -24,10 +24,7 @@ proc ::deckrun::slurp {path} {
 # kit standard cells that the given netlist text instantiates but does not define
 proc ::deckrun::kit_cells {text} {
     set library [file join [environment PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set defined {}
-    foreach {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
-        lappend defined [string tolower $name]
-    }
+    set defined [defined_cells $text]
     set wanted {}
     foreach {match name} [regexp -all -inline -nocase {\s(sky130_fd_sc_hd__\w+)\M} $text] {
         set name [string tolower $name]
@@ -49,19 +46,36 @@ proc ::deckrun::kit_cells {text} {
     return $result
 }
 
-# the deck text around a body: models, listed cells, parents, wrappers and kit cells
+proc ::deckrun::defined_cells {text} {
+    set defined {}
+    foreach {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend defined [string tolower $name]
+    }
+    return $defined
+}
+
+# the deck text around a body: models, the cells signoff gives, every other block of spice/,
+# extra files and the kit cells that all of these use
 proc ::deckrun::deck {title body {extra {}}} {
     variable root
     set cells [slurp [environment SIGNOFF_NETLIST]]
-    set parents ""
-    foreach parent {rt_core rt_slice_array rt_analog} {
-        append parents [slurp [file join $root spice $parent.spice]] "\n"
+    set given [defined_cells $cells]
+    set blocks ""
+    foreach path [lsort [glob -directory [file join $root spice] rt_*.spice]] {
+        set text [slurp $path]
+        set own [defined_cells $text]
+        if {[llength $own] != 1} {
+            error "$path defines [llength $own] cells, not one"
+        }
+        if {[lindex $own 0] ni $given} {
+            append blocks $text "\n"
+        }
     }
     foreach path $extra {
-        append parents [slurp [file join $root $path]] "\n"
+        append blocks [slurp [file join $root $path]] "\n"
     }
-    set text "* $title\n.include [environment SIGNOFF_HEADER]\n$cells\n$parents\n"
-    append text [kit_cells "$cells\n$parents\n$body"] "\n" $body "\n.end\n"
+    set text "* $title\n.include [environment SIGNOFF_HEADER]\n$cells\n$blocks\n"
+    append text [kit_cells "$cells\n$blocks\n$body"] "\n" $body "\n.end\n"
     return [string map [list {$ROOT} $root] $text]
 }
 
@@ -128,4 +142,127 @@ proc ::deckrun::line_nets {} {
         lappend load_lines "cload$phase $phase 0 60f"
     }
     return [dict create phases $phases taps $taps hits $hits idle_lines $idle_lines load_lines $load_lines]
+}
+
+# the line with its load and idle hits beside a ring that is not kicked, vctrl driven through rtrim
+proc ::deckrun::line_circuit {{ring_load caps}} {
+    set nets [line_nets]
+    dict with nets {}
+    set lines [list \
+        "vdd vdd 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        "vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)" \
+        "rclock clock_source clk_ref 100" \
+        "vhold hold_source 0 {vdd}" \
+        "rhold hold_source hold 300" \
+        "vkick kick_source 0 pulse(0 0 2n 100p 100p 4n 1u)" \
+        "rkick kick_source kick 300"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "vdac$bit dac${bit}_source 0 0" "rdac$bit dac${bit}_source dac$bit 300"
+    }
+    lappend lines \
+        "xdivider clk_ref en ck_line ck_line_b ck_ref ck_ref_b ck_div vdd 0 rt_ref_divider" \
+        "xcore ck_line ck_line_b ck_ref ck_ref_b en hold kick dac0 dac1 dac2 dac3 dac4 vctrl vbref $phases $taps ref_p ref_n vdd 0 rt_core" \
+        "xlineload $taps $hits vdd 0 rt_line_load" \
+        "vidle idle 0 0" \
+        "vbusy busy 0 {vdd}" \
+        {*}$idle_lines
+    if {$ring_load eq "caps"} {
+        lappend lines {*}$load_lines
+    } else {
+        lappend lines "xringload $phases $hits vdd 0 rt_line_load"
+    }
+    lappend lines \
+        "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6" \
+        "vtrim trim 0 {vdd/2}" \
+        "rtrim trim vctrl 1e12"
+    return [join $lines \n]
+}
+
+# control lines of one trial: the lag of tap 8 behind the reference crossing, kept in the variable lagtext
+proc ::deckrun::lag_trial {} {
+    return [join {
+        "save v(ref_p) v(ref_n) v(lt7) v(lt15)"
+        "tran 0.1n 40n 0 50p"
+        "meas tran reference when v(ref_p)=v(ref_n) rise=3 from=24n"
+        "let window = reference - 2e-9"
+        "meas tran tap when v(lt7)=v(lt15) rise=1 from=$&window"
+        "let lag = tap - reference"
+        "set lagtext = \"$&lag\""
+    } \n]
+}
+
+proc ::deckrun::dac_lines {variable supply} {
+    set lines {}
+    for {set index 0} {$index < 5} {incr index} {
+        lappend lines "let volts$index = $supply*(floor($variable/[expr {1 << $index}]) - 2*floor($variable/[expr {2 << $index}]))"
+        lappend lines "alter vdac$index dc = \$&volts$index"
+    }
+    return $lines
+}
+
+# DAC search with hold asserted as the start-up logic does it, then vctrl trimmed by secant steps
+# until tap 8 crosses with the reference, so the eight line cells delay one bench clock period
+proc ::deckrun::operating_point_control {supply} {
+    set centre [expr {$supply / 2.0}]
+    set lines {"setplot const" "let code = 0"}
+    foreach bit {4 3 2 1 0} {
+        lappend lines "setplot const" "let trial = code + [expr {1 << $bit}]"
+        lappend lines {*}[dac_lines trial $supply]
+        lappend lines [lag_trial] {echo "search trial $&trial lag $lagtext"}
+        lappend lines "if lag > 0" "setplot const" "let code = trial" "end"
+    }
+    lappend lines "setplot const"
+    lappend lines {*}[dac_lines code $supply]
+    lappend lines {echo "search_code = $&code"}
+
+    # the first two points also give the delay slope against vctrl
+    lappend lines "alter vhold dc = 0" "alter rtrim 1k"
+    lappend lines "setplot const" "let trim0 = $centre" "alter vtrim dc = \$&trim0"
+    lappend lines [lag_trial] {set lag0text = "$lagtext"} {echo "trim $&const.trim0 lag $lagtext"}
+    lappend lines "setplot const" "let trim1 = [format %.6g [expr {$centre + 0.05}]]" "alter vtrim dc = \$&trim1"
+    lappend lines [lag_trial] {set lag1text = "$lagtext"} {echo "trim $&const.trim1 lag $lagtext"}
+    lappend lines "setplot const" {let lag0 = $lag0text} {let lag1 = $lag1text}
+    lappend lines "let slope = (lag1 - lag0)/(trim1 - trim0)"
+    lappend lines "repeat 4"
+    lappend lines "setplot const" {let lag0 = $lag0text} {let lag1 = $lag1text}
+    lappend lines "if abs(lag1) < 0.1e-12" "break" "end"
+    lappend lines "let trim2 = trim1 - lag1*(trim1 - trim0)/(lag1 - lag0)"
+    lappend lines "if trim2 > [format %.6g [expr {$centre + 0.45}]]" "let trim2 = [format %.6g [expr {$centre + 0.45}]]" "end"
+    lappend lines "if trim2 < [format %.6g [expr {$centre - 0.45}]]" "let trim2 = [format %.6g [expr {$centre - 0.45}]]" "end"
+    lappend lines "let trim0 = trim1" "let trim1 = trim2" {set lag0text = "$lag1text"}
+    lappend lines "alter vtrim dc = \$&trim1"
+    lappend lines [lag_trial] {set lag1text = "$lagtext"} {echo "trim $&const.trim1 lag $lagtext"}
+    lappend lines "end"
+    lappend lines "setplot const" {let lag1 = $lag1text}
+    lappend lines {echo "trim_vctrl = $&trim1"} {echo "trim_lag = $&lag1"} {echo "trim_slope = $&slope"}
+    return [join $lines \n]
+}
+
+# searched code, trimmed vctrl, remaining lag and the line's delay slope against vctrl
+proc ::deckrun::operating_point {supply} {
+    set body "[line_circuit caps]\n.options klu\n.control\n[operating_point_control $supply]\n.endc\n"
+    set output [run operating_point [deck "rimtimer operating point" $body]]
+    return [operating_values $output]
+}
+
+proc ::deckrun::operating_values {output} {
+    set code [value $output search_code]
+    if {$code != int($code) || $code < 0 || $code > 31} {
+        error "search code $code is no DAC code"
+    }
+    set lag [value $output trim_lag]
+    if {abs($lag) > 2e-12} {
+        error "the trim left tap 8 [expr {$lag * 1e12}] ps from the reference"
+    }
+    return [dict create code [expr {int($code)}] vctrl [value $output trim_vctrl] \
+        lag $lag slope [value $output trim_slope]]
+}
+
+proc ::deckrun::range {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $index
+    }
+    return $result
 }

@@ -303,8 +303,9 @@ proc ::rt::settle_time {times values start stop tolerance {final_window 5e-9}} {
     return [expr {$settled_time - $start}]
 }
 
-# the code each hit left, read from the last sample at most delay after it and at most window before that
-proc ::rt::codes_after {table hits delay supply {window 0.5e-9} {codes 64}} {
+# the decoded word each hit left, as its code and its bubbles, read from the last sample at most
+# delay after the hit and at most window before that
+proc ::rt::words_after {table hits delay supply {window 0.5e-9} {codes 64}} {
     set times [::rt::column $table time]
     set columns {}
     for {set slice 0} {$slice < $codes} {incr slice} {
@@ -321,7 +322,117 @@ proc ::rt::codes_after {table hits delay supply {window 0.5e-9} {codes 64}} {
         foreach column $columns {
             lappend bits [::rt::level [lindex $column $row] $supply]
         }
-        lappend result [lindex [::rt::decode $bits] 0]
+        lappend result [::rt::decode $bits]
     }
     return $result
+}
+
+proc ::rt::codes_of {words} {
+    return [lmap word $words {lindex $word 0}]
+}
+
+# bits that disagree with the decoded thermometer, each a wrong slice decision
+proc ::rt::bubbles_of {words} {
+    set total 0
+    foreach word $words {
+        if {[llength $word] != 2} {
+            error "word '$word' is no code and bubble count"
+        }
+        incr total [lindex $word 1]
+    }
+    return $total
+}
+
+proc ::rt::codes_after {table hits delay supply {window 0.5e-9} {codes 64}} {
+    return [::rt::codes_of [::rt::words_after $table $hits $delay $supply $window $codes]]
+}
+
+# ring cell delay over line cell delay: sixteen ring delays a period against eight line delays
+proc ::rt::delay_ratio {ring_period line_delay} {
+    if {$ring_period <= 0 || $line_delay <= 0} {
+        error "delays must be positive"
+    }
+    return [expr {($ring_period / 16.0) / ($line_delay / 8.0)}]
+}
+
+# relative change of the ring period over the relative change of the line delay between two trims
+proc ::rt::follow_ratio {period detuned_period lag detuned_lag line_delay} {
+    if {$period <= 0 || $detuned_period <= 0 || $line_delay <= 0} {
+        error "periods and delays must be positive"
+    }
+    set line_change [expr {($detuned_lag - $lag) / ($line_delay + $lag)}]
+    if {$line_change == 0} {
+        error "the line delay did not change"
+    }
+    return [expr {($detuned_period / $period - 1.0) / $line_change}]
+}
+
+# reference divider: ck_line frequency after the first ten edges, and the mean delay of ck_ref behind ck_line
+proc ::rt::divider {line_edges reference_edges} {
+    if {[llength $line_edges] < 20 || [llength $reference_edges] < 20} {
+        error "the divider gave too few edges"
+    }
+    set first [lindex $line_edges 10]
+    set last [lindex $line_edges end]
+    set frequency [expr {([llength $line_edges] - 11) / ($last - $first)}]
+    set delays {}
+    foreach edge [lrange $line_edges 10 end-1] {
+        set index [lsearch -sorted -real -bisect $reference_edges $edge]
+        set reference [lindex $reference_edges [expr {$index + 1}]]
+        if {$reference eq ""} {
+            error "no ck_ref edge after the ck_line edge at $edge"
+        }
+        lappend delays [expr {$reference - $edge}]
+    }
+    return [list $frequency [::rt::mean $delays]]
+}
+
+# mean time of the nearest tap crossing behind each reference crossing inside a window
+proc ::rt::phase_error {reference_crossings tap_crossings start stop {least 12}} {
+    if {[llength $tap_crossings] == 0} {
+        error "no tap crossings"
+    }
+    set errors {}
+    foreach reference $reference_crossings {
+        if {$reference < $start || $reference > $stop} continue
+        set nearest ""
+        foreach tap $tap_crossings {
+            if {$nearest eq "" || abs($tap - $reference) < abs($nearest - $reference)} {
+                set nearest $tap
+            }
+        }
+        lappend errors [expr {$nearest - $reference}]
+    }
+    if {[llength $errors] < $least} {
+        error "only [llength $errors] compares in the window"
+    }
+    return [::rt::mean $errors]
+}
+
+# mean frequency over the crossings inside a window
+proc ::rt::frequency {crossings start stop} {
+    set window {}
+    foreach crossing $crossings {
+        if {$crossing >= $start && $crossing <= $stop} {
+            lappend window $crossing
+        }
+    }
+    if {[llength $window] < 4} {
+        error "only [llength $window] crossings in the window"
+    }
+    return [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
+}
+
+# timing jitter of independent crossings from an rms noise voltage and the crossing slope
+proc ::rt::crossing_jitter {noise slope crossings} {
+    if {$noise < 0} {
+        error "noise must not be negative"
+    }
+    if {$slope == 0} {
+        error "a crossing with no slope has no jitter estimate"
+    }
+    if {$crossings < 1} {
+        error "at least one crossing"
+    }
+    return [expr {1e12 * $noise / abs($slope) * sqrt($crossings)}]
 }

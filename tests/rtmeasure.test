@@ -309,4 +309,104 @@ test codes-after-level {a code bit between the logic levels fails} -body {
     dict set table v(code3) {0.9}
     ::rt::codes_after $table {0} 0 1.8
 } -returnCodes error -match glob -result {level 0.9*}
+test words-after-bubbles {the bubbles of each word are counted and summed} -body {
+    set table [code_table {5 9} {0 1e-9}]
+    set column [dict get $table v(code20)]
+    dict set table v(code20) [lreplace $column 1 1 [expr {1.8 - [lindex $column 1]}]]
+    set words [::rt::words_after $table {0 1e-9} 0 1.8]
+    list [::rt::codes_of $words] [::rt::bubbles_of $words]
+} -result {{5 9} 1}
+
+test bubbles-clean {clean words carry no bubble} -body {
+    ::rt::bubbles_of {{3 0} {40 0}}
+} -result 0
+
+test bubbles-garbled {a word without its bubble count fails} -body {
+    ::rt::bubbles_of {{3 0} 40}
+} -returnCodes error -match glob -result {word '40'*}
+
+test delay-ratio {a ring of exactly twice the line delay reads 1} -body {
+    list [::rt::delay_ratio 4e-9 2e-9] [near [::rt::delay_ratio 4.08e-9 2e-9] 1.02 1e-9]
+} -result {1.0 1}
+
+test delay-ratio-order {a line slower than the ring reads below 1, the swapped delays above} -body {
+    list [expr {[::rt::delay_ratio 4e-9 2.2e-9] < 1}] [expr {[::rt::delay_ratio 4.4e-9 2e-9] > 1}]
+} -result {1 1}
+
+test delay-ratio-garbled {a zero delay fails} -body {
+    ::rt::delay_ratio 4e-9 0
+} -returnCodes error -match glob -result {delays must be*}
+
+test follow-ratio {a ring that follows a 1 % slower line exactly reads 1, one held at its period 0} -body {
+    list [near [::rt::follow_ratio 4e-9 4.04e-9 0 20e-12 2e-9] 1.0 1e-6] \
+        [near [::rt::follow_ratio 4e-9 4e-9 0 20e-12 2e-9] 0.0 1e-9] \
+        [near [::rt::follow_ratio 4e-9 3.96e-9 0 -20e-12 2e-9] 1.0 1e-6]
+} -result {1 1 1}
+
+test follow-ratio-sign {a ring that moves against the line reads negative} -body {
+    expr {[::rt::follow_ratio 4e-9 3.96e-9 0 20e-12 2e-9] < 0}
+} -result 1
+
+test follow-ratio-still {a line that did not move fails} -body {
+    ::rt::follow_ratio 4e-9 4.04e-9 1e-12 1e-12 2e-9
+} -returnCodes error -match glob -result {the line delay did not change}
+
+proc edges {start step count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [expr {$start + $index * $step}]
+    }
+    return $result
+}
+
+test divider {a 250 MHz ck_line with ck_ref 2 ns behind} -body {
+    lassign [::rt::divider [edges 0.3e-9 4e-9 30] [edges 2.3e-9 4e-9 30]] frequency delay
+    list [near $frequency 250e6 1] [near $delay 2e-9 1e-15]
+} -result {1 1}
+
+test divider-order {ck_ref ahead of ck_line reads the delay to the next ck_ref edge} -body {
+    lassign [::rt::divider [edges 2.3e-9 4e-9 30] [edges 0.3e-9 4e-9 31]] frequency delay
+    near $delay 2e-9 1e-15
+} -result 1
+
+test divider-short {too few edges fail} -body {
+    ::rt::divider [edges 0 4e-9 10] [edges 2e-9 4e-9 10]
+} -returnCodes error -match glob -result {the divider gave too few*}
+
+test phase-error {a tap 3 ps late reads +3 ps, 3 ps early -3 ps} -body {
+    set references [edges 100e-9 4e-9 20]
+    list [near [::rt::phase_error $references [edges 100.003e-9 4e-9 20] 100e-9 170e-9] 3e-12 1e-16] \
+        [near [::rt::phase_error $references [edges 99.997e-9 4e-9 20] 100e-9 170e-9] -3e-12 1e-16]
+} -result {1 1}
+
+test phase-error-window {compares outside the window are left out} -body {
+    set references [edges 0 4e-9 40]
+    set taps {}
+    foreach reference $references {
+        lappend taps [expr {$reference + ($reference < 80e-9 ? 50e-12 : 2e-12)}]
+    }
+    near [::rt::phase_error $references $taps 80e-9 160e-9] 2e-12 1e-16
+} -result 1
+
+test phase-error-few {a window with too few compares fails} -body {
+    ::rt::phase_error [edges 0 4e-9 5] [edges 0 4e-9 5] 0 20e-9
+} -returnCodes error -match glob -result {only 5 compares*}
+
+test frequency {crossings 4 ns apart read 250 MHz inside the window only} -body {
+    set crossings [concat [edges 0 3.9e-9 10] [edges 40e-9 4e-9 10]]
+    near [::rt::frequency $crossings 40e-9 80e-9] 250e6 1
+} -result 1
+
+test frequency-few {a window with too few crossings fails} -body {
+    ::rt::frequency [edges 0 4e-9 3] 0 20e-9
+} -returnCodes error -match glob -result {only 3 crossings*}
+
+test crossing-jitter {1 mV over 1 V/ns is 1 ps, and 16 crossings are 4 ps} -body {
+    list [near [::rt::crossing_jitter 1e-3 1e9 1] 1.0 1e-9] [near [::rt::crossing_jitter 1e-3 -1e9 16] 4.0 1e-9]
+} -result {1 1}
+
+test crossing-jitter-flat {a flat crossing fails} -body {
+    ::rt::crossing_jitter 1e-3 0 1
+} -returnCodes error -match glob -result {a crossing with no slope*}
+
 cleanupTests
