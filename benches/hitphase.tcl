@@ -3,7 +3,6 @@
 
 source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
-source [file join [file dirname [info script]] operating_point.tcl]
 
 proc main {} {
     set supply [::deckrun::environment SIGNOFF_VDD]
@@ -11,14 +10,15 @@ proc main {} {
     set nets [::deckrun::line_nets]
     dict with nets {}
 
-    set point [operating_point $supply $nets]
+    set point [::deckrun::operating_point $supply]
     set code [dict get $point code]
     ::rt::figure search_code $code
     ::rt::figure trim_vctrl_v [dict get $point vctrl]
 
-    # The PFD is enabled a quarter cycle after a reference edge once the line has filled, so the
-    # loop starts without the false compares of a line that starts from rest. Four isolated 1 ns hits
-    # follow three compares later, 11 ns apart, so each lands 1 ns further round the reference cycle.
+    # The divider starts with ck_line and ck_ref low, so the reference pre-cell crosses near 3 ns and
+    # every 4 ns after. The PFD is enabled 1 ns after its second crossing, so the loop starts without
+    # the false compares of a line that starts from rest. Four isolated 1 ns hits follow three compares
+    # later, 11 ns apart, so each lands 1 ns further round the reference cycle.
     set dac_lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend dac_lines "vdac$bit dac$bit 0 [expr {($code >> $bit) & 1 ? $supply : 0}]"
@@ -27,8 +27,8 @@ proc main {} {
     for {set index 0} {$index < 64} {incr index} {
         lappend codes code$index
     }
-    set enable [expr {[dict get $point reference] - 3e-9}]
-    set first [expr {(round(($enable + 12e-9 - 0.325e-9) * 1e9) + 0.325) * 1e-9}]
+    set enable 8e-9
+    set first 20.325e-9
     set starts {}
     for {set index 0} {$index < 4} {incr index} {
         lappend starts [expr {$first + 11e-9 * $index}]
@@ -57,7 +57,7 @@ xpfd lt7 lt15 ref_p ref_n vbref enpfd up up_b dn dn_b lead near vdd 0 rt_pfd
 xpump up up_b dn dn_b hold vbref en vctrl vdd 0 rt_charge_pump
 xslices @PHASES@ hit en @CODES@ @HITS@ vdd 0 rt_slice_array
 xlineload @TAPS@ @HITS@ vdd 0 rt_line_load
-.ic v(vctrl)=@VCTRL@
+.ic v(vctrl)=@VCTRL@ v(ck_line)=0 v(ck_line_b)={vdd} v(ck_ref)=0 v(ck_ref_b)={vdd}
 @RING@
 .options klu
 .tran 0.1n @STOP@ 0 @STEP@
@@ -65,12 +65,13 @@ xlineload @TAPS@ @HITS@ vdd 0 rt_line_load
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(ph0) v(ph8) v(hit) v(vctrl)
+save v(ph0) v(ph8) v(hit) v(vctrl) v(ref_p) v(ref_n)
 run
 let ringdiff = v(ph0)-v(ph8)
 let hit = v(hit)
 let control = v(vctrl)
-wrdata hitphase_waves.txt ringdiff hit control
+let reference = v(ref_p)-v(ref_n)
+wrdata hitphase_waves.txt ringdiff hit control reference
 .endc
 }]
     ::deckrun::run ring [::deckrun::deck "rimtimer phase lost per hit" $ring {benches/slice_ff_xspice.inc}]
@@ -81,6 +82,11 @@ wrdata hitphase_waves.txt ringdiff hit control
     set rising [::rt::crossings $times $difference rise]
     set falling [::rt::crossings $times $difference fall]
     set level [expr {$supply / 2.0}]
+    foreach crossing [::rt::crossings $times [::rt::column $table reference] rise] {
+        if {abs($crossing - $enable) < 0.5e-9} {
+            error "the PFD was enabled [expr {($enable - $crossing) * 1e12}] ps from a reference edge"
+        }
+    }
     set hit_rises [::rt::crossings $times [::rt::column $table hit] rise $level]
     set hit_falls [::rt::crossings $times [::rt::column $table hit] fall $level]
     if {[llength $hit_rises] != [llength $starts] || [llength $hit_falls] != [llength $starts]} {

@@ -3,7 +3,6 @@
 
 source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
-source [file join [file dirname [info script]] operating_point.tcl]
 
 proc main {} {
     set supply [::deckrun::environment SIGNOFF_VDD]
@@ -11,11 +10,13 @@ proc main {} {
     set nets [::deckrun::line_nets]
     dict with nets {}
 
-    set code [dict get [operating_point $supply $nets 0] code]
+    set point [::deckrun::operating_point $supply]
+    set code [dict get $point code]
     ::rt::figure search_code $code
+    ::rt::figure trim_vctrl_v [dict get $point vctrl]
 
-    # Hold stays asserted, so the centring switch holds vctrl at vmid through both windows. The ring
-    # starts from a snapshot of its own travelling wave, which saves the start-up from the kick.
+    # With hold low and no pump, the loop capacitor holds vctrl at the operating point through both
+    # windows. The ring starts from a snapshot of its own travelling wave, which saves the kick.
     set dac_lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend dac_lines "vdac$bit dac$bit 0 [expr {($code >> $bit) & 1 ? $supply : 0}]"
@@ -24,12 +25,12 @@ proc main {} {
     for {set index 0} {$index < 64} {incr index} {
         lappend codes code$index
     }
-    set train [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply]] {
+    set train [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply] @VCTRL@ [dict get $point vctrl]] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)
 rclock clock_source clk_ref 100
-vhold hold 0 {vdd}
+vhold hold 0 0
 vkick kick 0 0
 vhit hit_source 0 pulse(0 {vdd} 17n 50p 50p 3.95n 8n 2)
 rhit hit_source hit 100
@@ -40,13 +41,14 @@ xslices @PHASES@ hit en @CODES@ @HITS@ vdd 0 rt_slice_array
 xlineload @TAPS@ @HITS@ vdd 0 rt_line_load
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6
 @RING@
+.ic v(vctrl)=@VCTRL@ v(ck_line)=0 v(ck_line_b)={vdd} v(ck_ref)=0 v(ck_ref_b)={vdd}
 .options klu
 .tran 0.1n 30n 0 @STEP@
 .control
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(ph0) v(ph8) v(hit) v(xslices.hit0) v(xslices.hitb0) v(xslices.hit7) v(xslices.hitb7) v(xslices.lhit0) v(xslices.lhitb0)
+save v(ph0) v(ph8) v(hit) v(xslices.hit0) v(xslices.hitb0) v(xslices.hit7) v(xslices.hitb7) v(lhit0) v(lhitb0)
 run
 let ringdiff = v(ph0)-v(ph8)
 let hit = v(hit)
@@ -54,8 +56,8 @@ let hitnear = v(xslices.hit0)
 let hitbnear = v(xslices.hitb0)
 let hitfar = v(xslices.hit7)
 let hitbfar = v(xslices.hitb7)
-let hitline = v(xslices.lhit0)
-let hitbline = v(xslices.lhitb0)
+let hitline = v(lhit0)
+let hitbline = v(lhitb0)
 wrdata hittrain_waves.txt ringdiff hit hitnear hitbnear hitfar hitbfar hitline hitbline
 .endc
 }]

@@ -471,8 +471,10 @@ proc ::rt::ring_snapshot {supply} {
     return [join $lines \n]
 }
 
-# Ring phase lost to a hit, in seconds and positive when the ring runs late: the count crossings
-# after the hit has ended and settled, against those extrapolated from the count crossings before it.
+# Ring phase lost to a hit, in seconds and positive when the ring runs late. The phase extrapolated
+# from the count crossings before the hit is compared, at the middle of the hit, with the phase of the
+# count crossings after it has ended and settled, taken back at their own period. A steady drift of
+# the period while the loop settles then cancels, and only the step across the hit remains.
 proc ::rt::phase_loss {crossings hit_start hit_end settle count} {
     if {$count < 2} {
         error "a period needs at least two crossings"
@@ -500,13 +502,13 @@ proc ::rt::phase_loss {crossings hit_start hit_end settle count} {
     set before [lrange $before end-[expr {$count - 1}] end]
     lassign [lindex $before 0] first_index first_time
     lassign [lindex $before end] last_index last_time
-    set period [expr {($last_time - $first_time) / ($last_index - $first_index)}]
-    set sum 0.0
-    foreach pair $after {
-        lassign $pair index time
-        set sum [expr {$sum + $time - ($last_time + ($index - $last_index) * $period)}]
-    }
-    return [expr {$sum / $count}]
+    set period_before [expr {($last_time - $first_time) / ($last_index - $first_index)}]
+    lassign [lindex $after 0] next_index next_time
+    lassign [lindex $after end] end_index end_time
+    set period_after [expr {($end_time - $next_time) / ($end_index - $next_index)}]
+    set middle [expr {($hit_start + $hit_end) / 2.0}]
+    set position [expr {$last_index + ($middle - $last_time) / $period_before}]
+    return [expr {$next_time + ($position - $next_index) * $period_after - $middle}]
 }
 
 # the value of largest magnitude, with its sign

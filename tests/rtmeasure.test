@@ -472,6 +472,15 @@ test phase-loss-inside {a crossing during the hit is skipped but still counted a
     near [::rt::phase_loss $crossings 7.9e-9 8.5e-9 0.5e-9 2] 10e-12 1e-15
 } -result 1
 
+test phase-loss-drift {a period that drifts steadily, as while the loop settles, loses nothing} -body {
+    set crossings {}
+    for {set index 0} {$index < 6} {incr index} {
+        lappend crossings [expr {4e-9 * $index + 3e-12 * $index * $index}]
+    }
+    set middle [expr {[lindex $crossings 2] + 0.5 * ([lindex $crossings 2] - [lindex $crossings 1])}]
+    near [::rt::phase_loss $crossings [expr {$middle - 0.5e-9}] [expr {$middle + 0.5e-9}] 0 2] 0 1e-16
+} -result 1
+
 test phase-loss-after {too few crossings after the hit fail} -body {
     ::rt::phase_loss {0 4e-9 8e-9 12e-9} 9e-9 10e-9 0.5e-9 2
 } -returnCodes error -match glob -result {1 crossings after the hit*}
