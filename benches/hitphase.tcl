@@ -93,8 +93,8 @@ wrdata hitphase_waves.txt ringdiff hit control reference
         error "[llength $hit_rises] hits reached the converter, not [llength $starts]"
     }
 
-    # each hit against the ring phase extrapolated from the period before it, rising and falling
-    # crossings apart so that a duty error of the ring cannot enter
+    # each hit from the period before and the period after it, rising and falling crossings apart so
+    # that a duty error of the ring cannot enter
     set losses {}
     foreach hit_rise $hit_rises hit_fall $hit_falls phase {0 1 2 3} {
         set from_rising [::rt::phase_loss $rising $hit_rise $hit_fall 0.5e-9 2]
