@@ -6,7 +6,7 @@ JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
 
-.PHONY: all rtl unit sim test lock clean
+.PHONY: all rtl unit sim test lock crossings clean
 
 all: rtl
 
@@ -31,6 +31,13 @@ test: rtl unit
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
+
+# block benches and searching benches once at the crossings, outside sign-off
+CROSSING_BENCHES := stability startup pfd converter pump slice bias linearity
+
+crossings: rtl
+	tclsh scripts/crossings.tcl crossings/rimtimer_crossings.toml build/crossings $(JOBS) $(CROSSING_BENCHES)
+	tclsh scripts/crossings_report.tcl build/crossings > doc/crossings.md
 
 clean:
 	rm -rf build

@@ -4,10 +4,11 @@
 source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
-# One cell at the locked bias. The crossing slope comes from a transient in which a driver cell shapes
-# the edge as a ring stage would. The noise comes from a second copy whose inputs sit at the balanced
-# point through a bench source, so the driver's noise, which belongs to its own crossing, is not counted
-# twice. Noise slower than one ring period moves neighbouring periods alike and is left out of period jitter.
+# One cell at the locked bias, each output loaded so that the cell delays about a ring stage. The
+# crossing slope comes from a transient in which a driver cell shapes the edge as a ring stage would.
+# The noise comes from a second copy whose inputs sit at the balanced point through a bench source, so
+# the driver's noise, which belongs to its own crossing, is not counted twice. Noise slower than one
+# ring period moves neighbouring periods alike and is left out of period jitter.
 proc main {} {
     set supply [::deckrun::environment SIGNOFF_VDD]
     set point [::deckrun::operating_point $supply]
@@ -36,12 +37,12 @@ rrampn rampn inn 300
 xdriver inp inn ap an vbn vbp vdd vdd 0 rt_delay_cell
 xcell ap an bp bn vbn vbp vdd vdd 0 rt_delay_cell
 xnext bp bn cp cn vbn vbp vdd vdd 0 rt_delay_cell
-xcap ap 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcan an 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcbp bp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcbn bn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xccp cp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xccn cn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap ap 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcan an 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcbp bp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcbn bn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccp cp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccn cn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * noise: the same cell and load with its inputs balanced
 vbalance balance 0 dc @CM@ ac 1
@@ -49,10 +50,10 @@ rbalancep balance qinp 300
 rbalancen balance qinn 300
 xquiet qinp qinn qp qn vbn vbp vdd vdd 0 rt_delay_cell
 xquietnext qp qn qcp qcn vbn vbp vdd vdd 0 rt_delay_cell
-xcqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcqcp qcp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcqcn qcn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcqp qp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcqcp qcp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcqcn qcn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .control
 tran 2p 3n
 let diff = v(bp) - v(bn)

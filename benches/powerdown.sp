@@ -25,6 +25,7 @@ xlogic en ck_div lead near dac0 dac1 dac2 dac3 dac4 hold kick lock vdd 0 rt_star
 
 .tran 0.1n 60n 0 50p
 .control
+set xtrtol=7
 save i(vdd)
 run
 meas tran supply avg i(vdd) from=20n to=60n

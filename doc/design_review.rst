@@ -83,3 +83,47 @@ The architecture was reviewed before design work by reviewers who had no part in
      - minor
      - The DAC covers the larger current at every corner. The offset enters the DNL budget through the model.
      - lock bench at every corner; the DNL row, listed in signoff/pending until the model exists.
+   * - The landed circuit lost about 27 ps of ring phase per 1 ns hit at tt and up to 2.9 LSB between two successive hits at ss_1v71_0c, while every code still read within 0.53 LSB of the ring's own slowed phase, so no code row showed it.
+     - serious
+     - The charge that each hit edge and regeneration move onto the interpolated nodes is balanced at its cause in the slice and in its copy on the line (see the design failures).
+     - hitphase bench (phase lost per isolated 1 ns hit at four hit phases, loop closed) and hittrain bench (ring period under a 125 MHz hit train with vctrl held, 5 ps step cap) at every corner, and transfer_codes.
+   * - The searched DAC code was 0 (railed) at ff_1v89_85c and 20 at ss_1v71_0c, because the beta-multiplier unit does not follow the C (vdd/2) / t_d that the cells need.
+     - serious
+     - The DAC unit current follows the cells' need (see the design failures), so every corner and crossing ends inside the code range with fine range left either way.
+     - search_code row of the linearity bench at every corner, the bias bench, and the crossing runs of doc/crossings.md.
+   * - The interval rows were read with hold asserted, so the ring ran at 4.12 ns at tt and 3.85 ns at ff instead of 4 ns.
+     - serious
+     - The linearity bench trims vctrl after the DAC search until the eight line cells delay one bench clock period, then reads the node crossings and prints the ring period beside them.
+     - linearity bench at every corner and in the ten fixed-seed samples.
+   * - A 716 ns whole-circuit lock run cost 70 to 85 CPU-minutes, and the runs summed to over 210 CPU-minutes, while a machine may have two cores and CI stops at 120 minutes.
+     - serious
+     - xtrtol is kept at 7 wherever XSPICE devices run, the lock bench stops at lock and places its hits from there, the wait before the search is 20 compares and a search step settles for 3 compares, the transfer and power runs start at the trimmed operating point, trim trials last 24 ns, mismatch samples carry the line-load copy instead of the slice array, and the job count follows the machine's cores and memory.
+     - CPU minutes of every bench recorded in the README from the sign-off run.
+   * - A code decoder that fits the nearest thermometer accepts up to eight wrong slice decisions without a word.
+     - minor
+     - The lock and transfer benches print the number of bubbles, the bits that disagree with the decoded thermometer.
+     - lock_bubbles row of the lock bench at every corner, and bubbles of the transfer bench.
+   * - The jitter estimate was larger at tt (6.7 ps) than at ss_1v71_0c (3.8 ps).
+     - minor
+     - The bench biased the cell at a fixed code, counted the driver's noise through the cell's gain, integrated from 1 MHz and loaded half a ring stage. It now biases the cell at the trimmed operating point, reads the noise of a copy held at its balanced point, integrates from one ring period and loads a full stage.
+     - jitter bench (stretch) at every corner.
+   * - Two integer codes carry their own quantization, so a code difference cannot show a phase loss under half an LSB.
+     - serious
+     - The phase lost to a hit is read in ps from the ring's crossings against the phase extrapolated from before the hit, loop closed, at four hit phases.
+     - hitphase bench.
+   * - A linear interleave of line and ring puts the ring's wrap wire across about 15 cell pitches, and the shapers, pre-cells and end cells cannot serve as dummies.
+     - serious
+     - Line and ring are folded in the same order (0, 7, 1, 6, 2, 5, 3, 4) with real dummy cells at both ends, and the reference and line entry paths match.
+     - core configuration (ring frequency on the extracted core), DRC and LVS.
+   * - The line runs at exactly 250 MHz beside the free-running ring, so injection could pull the ring and hide a mismatch.
+     - minor
+     - The core bench detunes the trim by 1 % of the line delay and compares the ring's change with the line's.
+     - ring_follow row of the core bench.
+   * - A bias wait cut from 40 towards 20 compares brings back the coarse search on a rising bias unless start-up stays inside the wait.
+     - minor
+     - The wait is 20 compares (80 ns) and a row holds the start-up time under it.
+     - startup_wait row of the startup bench at every corner.
+   * - Mismatch draws follow device order, which extraction changes.
+     - minor
+     - Schematic and extracted samples are not the same draws and are not compared sample by sample.
+     - none needed.

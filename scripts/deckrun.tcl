@@ -179,12 +179,13 @@ proc ::deckrun::line_circuit {{ring_load caps}} {
     return [join $lines \n]
 }
 
-# control lines of one trial: the lag of tap 8 behind the reference crossing, kept in the variable lagtext
+# control lines of one trial: the lag of tap 8 behind the reference crossing, kept in the variable lagtext.
+# Each trial starts from a fresh operating point, so 12 ns fill the line; 40 ns trials gave the same lag within 0.1 ps.
 proc ::deckrun::lag_trial {} {
     return [join {
         "save v(ref_p) v(ref_n) v(lt7) v(lt15)"
-        "tran 0.1n 40n 0 50p"
-        "meas tran reference when v(ref_p)=v(ref_n) rise=3 from=24n"
+        "tran 0.1n 24n 0 50p"
+        "meas tran reference when v(ref_p)=v(ref_n) rise=2 from=12n"
         "let window = reference - 2e-9"
         "meas tran tap when v(lt7)=v(lt15) rise=1 from=$&window"
         "let lag = tap - reference"

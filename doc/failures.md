@@ -77,3 +77,19 @@ With the step held to 20 ps the whole converter advanced about 6 CPU-s per ns, s
 ## Command benches wrote into the project root
 
 The first linearity run left its data file in the project root, because ngspice ran in the folder the command started in. The deck runner now changes into the bench folder.
+
+## Interval rows away from lock
+
+The linearity bench read the node crossings with hold asserted, so vctrl sat at vmid and the ring ran at the searched code alone (4.12 ns at tt and 3.85 ns at ff_1v89_85c instead of 4 ns). The bench now trims vctrl after the DAC search until tap 8 crosses with the reference, so the eight line cells delay one bench clock period, and reads the ring there. At tt the ring then runs at 4.020 ns.
+
+## Trim stopped on a zero lag
+
+The first vctrl trim took a fixed number of secant steps. When the lag reached exactly zero, two equal lags made the next step divide by zero and ngspice stopped with an error. The trim now ends once the lag is under 0.1 ps, and the delay slope comes from its first two points.
+
+## Jitter estimate at a fixed code
+
+The jitter bench held the DAC at code 16 with vctrl at vmid, counted the noise of the driver cell through the gain of the cell under test, integrated from 1 MHz, and loaded each output with half a ring stage, so the estimate followed the code's distance from lock rather than the corner (6.7 ps at tt against 3.8 ps at ss_1v71_0c). The bench now biases the cell at the searched code and trimmed vctrl, takes the noise from a copy whose inputs sit at the balanced point through a bench source, integrates from 40 MHz (one ring period), and loads each output so that the cell delays 251 ps, as a ring stage does. It reads 1.68 ps at tt.
+
+## Whole-circuit runs over the CI budget
+
+A whole-circuit lock run of 716 ns cost 70 to 85 CPU-minutes. Raising the step cap from 50 ps to 100 ps saved only 8 % over the first 300 ns at tt (1323 s against 1434 s with xtrtol at 7), because truncation error sets the step. Device bypass saved 17 % on the line but moved the tap lag by 7 ps, so it is not used. The lock bench now keeps xtrtol at 7, stops at lock and places its hits from there, and the other whole-circuit benches start at the operating point instead of locking.
