@@ -26,11 +26,12 @@ sim: rtl
 	$(SIGNOFF) sim signoff/rimtimer.toml lock --corner $(CORNER)
 	$(SIGNOFF) sim signoff/rimtimer.toml transfer --corner $(CORNER)
 
+# every configuration runs, and any failure fails the target
 test: rtl unit
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # block benches and searching benches once at the crossings, outside sign-off
 CROSSING_BENCHES := stability startup pfd converter pump slice bias linearity

@@ -40,24 +40,25 @@ proc main {} {
     ::rt::figure trim_vctrl_v [dict get $point vctrl]
     set vectors [join [lmap index [::deckrun::range 64] {string cat v(code $index )}]]
 
-    # 100 hits spaced 0.51 measured ring periods, with the slice flip-flops in XSPICE
+    # 100 hits spaced 0.51 ring periods, measured once the kicked ring and the loop have settled,
+    # with the slice flip-flops in XSPICE
     set control [string map [list @VDD@ $supply @VECTORS@ $vectors] {
 .control
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(xdut.ph0) v(xdut.ph8) @VECTORS@
-stop when time = 46n
+stop when time = 56n
 tran 0.1n 400n 0 50p
-meas tran ring_first when v(xdut.ph0)=v(xdut.ph8) rise=1 from=26n
-meas tran ring_last when v(xdut.ph0)=v(xdut.ph8) rise=5 from=26n
+meas tran ring_first when v(xdut.ph0)=v(xdut.ph8) rise=1 from=36n
+meas tran ring_last when v(xdut.ph0)=v(xdut.ph8) rise=5 from=36n
 let period = (ring_last - ring_first)/4
 let spacing = 0.51*period
-let stop_time = 48e-9 + 100*spacing + 4e-9
+let stop_time = 58e-9 + 100*spacing + 4e-9
 echo "transfer_ring_period = $&period"
 echo "transfer_spacing = $&spacing"
 delete all
-alter @vhit[pulse] = [ 0 @VDD@ 48n 50p 50p 1n $&spacing 100 ]
+alter @vhit[pulse] = [ 0 @VDD@ 58n 50p 50p 1n $&spacing 100 ]
 stop when time = $&stop_time
 resume
 let ringdiff = v(xdut.ph0) - v(xdut.ph8)
@@ -96,12 +97,12 @@ wrdata transfer_codes.txt @VECTORS@
     set control {
 .control
 save i(vdd)
-tran 0.1n 72n 0 50p
-meas tran supply_current avg i(vdd) from=24n to=72n
+tran 0.1n 56n 0 50p
+meas tran supply_current avg i(vdd) from=24n to=56n
 echo "transfer_supply = $&supply_current"
 .endc
 }
-    set body "[locked_circuit $supply $point {pulse(0 {vdd} 20n 50p 50p 4n 8n)}]\n$control"
+    set body "[locked_circuit $supply $point {pulse(0 {vdd} 16n 50p 50p 4n 8n)}]\n$control"
     set output [::deckrun::run power [::deckrun::deck "rimtimer supply power" $body {benches/slice_ff_kit.inc}]]
     ::rt::figure power_mw [expr {-1e3 * [::deckrun::value $output transfer_supply] * $supply}]
 }
