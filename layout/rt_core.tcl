@@ -234,9 +234,10 @@ foreach k $fold {
 lappend ring_row dr3 rt_cell_dummy {} {} {} {}
 
 # pins of each net, as {x y}
-proc add_pin {net x y} {
+# a pin with no height meets its track where it stands
+proc add_pin {net x y {via via3}} {
     if {$net eq ""} return
-    lappend ::pins($net) [list $x $y]
+    lappend ::pins($net) [list $x $y $via]
 }
 
 proc place_row {row y0 band column} {
@@ -352,10 +353,274 @@ foreach {inst nets} $cap_nets {
     }
 }
 
+# replica bias, from this list of rt_replica_bias; fingers and slots follow m
+# mos: name type w l m drain gate source; res: name l end end; inv: name in out
+set bias_parts {
+    inv xien en en_b
+    inv xid0 dac0 dac0_b
+    inv xid1 dac1 dac1_b
+    inv xid2 dac2 dac2_b
+    inv xid3 dac3 dac3_b
+    inv xid4 dac4 dac4_b
+    mos xmr1 nfet 2 1 1 vbref vbref vss
+    mos xmr2 nfet 8 1 1 nr2 vbref rs
+    mos xms2 nfet 2 0.5 1 nst vbref vss
+    mos xms3 nfet 0.42 0.5 1 nr2 nst vss
+    mos xmp2 nfet 0.42 0.15 1 vbref en_b vss
+    mos xmp3 nfet 0.42 0.15 1 nst en_b vss
+    mos xmp4 nfet 0.42 0.15 1 vbn en_b vss
+    mos xmg1 nfet 2 0.5 1 ng1 vctrl sg1
+    mos xmn nfet 2 0.5 1 vbn vbn vss
+    mos xmh nfet 1 0.15 1 vctrl hold vmid
+    mos xmq1 nfet 2 0.15 1 vrep vdd nqt
+    mos xmq2 nfet 4 0.5 1 nqt vbn vss
+    mos xma1 nfet 4 0.5 1 na1 vrep nat
+    mos xma2 nfet 4 0.5 1 vbp vmid nat
+    mos xma3 nfet 2 1 1 nat vbref vss
+    mos xmr3 pfet 4 1 1 nr2 nr2 vdd
+    mos xmr4 pfet 4 1 1 vbref nr2 vdd
+    mos xms1 pfet 0.42 4 1 nst en_b vdd
+    mos xmp1 pfet 0.42 0.15 1 nr2 en vdd
+    mos xmp5 pfet 0.42 0.15 1 vbp en vdd
+    mos xmb0 pfet 3 1 2 vbn nr2 vdd
+    mos xmd0 pfet 0.6 3 1 nd0 nr2 vdd
+    mos xmd1 pfet 0.6 3 2 nd1 nr2 vdd
+    mos xmd2 pfet 0.6 3 4 nd2 nr2 vdd
+    mos xmd3 pfet 0.6 3 8 nd3 nr2 vdd
+    mos xmd4 pfet 0.6 3 16 nd4 nr2 vdd
+    mos xmsw0 pfet 0.5 0.15 1 vbn dac0_b nd0
+    mos xmsw1 pfet 0.5 0.15 2 vbn dac1_b nd1
+    mos xmsw2 pfet 0.5 0.15 4 vbn dac2_b nd2
+    mos xmsw3 pfet 0.5 0.15 8 vbn dac3_b nd3
+    mos xmsw4 pfet 0.5 0.15 16 vbn dac4_b nd4
+    mos xmdump0 pfet 0.5 0.15 1 vss dac0 nd0
+    mos xmdump1 pfet 0.5 0.15 2 vss dac1 nd1
+    mos xmdump2 pfet 0.5 0.15 4 vss dac2 nd2
+    mos xmdump3 pfet 0.5 0.15 8 vss dac3 nd3
+    mos xmdump4 pfet 0.5 0.15 16 vss dac4 nd4
+    mos xmg5 pfet 2 1 1 ng1 ng1 vdd
+    mos xmg6 pfet 2 1 1 vbn ng1 vdd
+    mos xmv1 pfet 1 0.15 1 ndiv en_b vdd
+    mos xmq3 pfet 2 0.15 1 vrep vrep vdd
+    mos xmq4 pfet 2 0.15 1 vrep vbp vdd
+    mos xma4 pfet 4 0.5 1 na1 na1 vdd
+    mos xma5 pfet 4 0.5 1 vbp na1 vdd
+    res xrs 5 rs vss
+    res xrg 30 sg1 vss
+    res xrv1 40 ndiv vmid
+    res xrv2 40 vmid vss
+}
+
+proc bias_pin {net x y {via via3}} {
+    add_pin $net $x $y $via
+    set ::band_of($net) bias
+}
+
+# one device in its slot: every finger's drain and source strip runs down to its
+# own m2 bar, the gates join on an m1 bar above, and each terminal rises on m4
+proc bias_mos {type w l nf nets x0 y0} {
+    lassign $nets drain gate source
+    set name [string map {. p} "rt_${type}_w${w}_l${l}_f${nf}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        device $name ${type}_01v8 [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+        load rt_core
+    }
+    set pitch [expr {$l + 0.29}]
+    set offset [expr {$type eq "pfet" ? 0.18 : 0.155}]
+    set yc [expr {$y0 + 2.5 + $w / 2.0 + $offset}]
+    set pad_bottom [expr {$yc + $w / 2.0 + ($type eq "pfet" ? 0.025 : 0.005)}]
+    set pad_top [expr {$pad_bottom + 0.23}]
+    set pin_a [expr {$x0 + ($type eq "pfet" ? 1.2 : 0.3)}]
+    set first [expr {$pin_a + 0.75}]
+    set xc [expr {$first + $nf * $pitch / 2.0}]
+    set last [expr {$first + $nf * $pitch}]
+    set pin_b [expr {$last + 0.75}]
+    set ya [expr {$y0 + 1.9}]
+    set yb [expr {$y0 + 1.3}]
+    place $name $xc $yc
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$first + $i * $pitch}]
+        set y [expr {$i % 2 ? $yb : $ya}]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$y0 + 2.6}]
+        via1 $x $y
+    }
+    set last_a [expr {$first + 2 * ($nf / 2) * $pitch}]
+    rect m2 [expr {$pin_a - 0.16}] [expr {$ya - 0.16}] [expr {$last_a + 0.16}] [expr {$ya + 0.16}]
+    rect m2 [expr {$first + $pitch - 0.16}] [expr {$yb - 0.16}] [expr {$pin_b + 0.16}] [expr {$yb + 0.16}]
+    via2 $pin_a $ya
+    via3 $pin_a $ya
+    via2 $pin_b $yb
+    via3 $pin_b $yb
+    bias_pin $drain $pin_a $ya
+    bias_pin $source $pin_b $yb
+
+    set half_pad [expr {max(0.145, $l / 2.0 - 0.02)}]
+    rect m1 [expr {$first + $pitch / 2.0 - $half_pad}] $pad_bottom [expr {$last - $pitch / 2.0 + $half_pad}] $pad_top
+    rect m1 [expr {$xc - 0.13}] $pad_bottom [expr {$xc + 0.13}] [expr {$pad_top + 0.2}]
+    set yg [expr {$pad_top + 0.04}]
+    via1 $xc $yg
+    via2 $xc $yg
+    via3 $xc $yg
+    bias_pin $gate $xc $yg
+
+    set x1 [expr {$pin_b + 0.5}]
+    rect psd $x0 $y0 $x1 [expr {$y0 + 0.6}]
+    rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.215}] [expr {$x1 - 0.3}] [expr {$y0 + 0.385}]
+    rect li [expr {$x0 + 0.22}] [expr {$y0 + 0.13}] [expr {$x1 - 0.22}] [expr {$y0 + 0.47}]
+    rect mcon [expr {$x0 + 0.35}] [expr {$y0 + 0.215}] [expr {$x1 - 0.35}] [expr {$y0 + 0.385}]
+    if {$type eq "pfet"} {
+        rect nwell $x0 [expr {$y0 + 0.9}] $x1 [expr {$y0 + max(3.9, 2.5 + $w + 0.5)}]
+        rect nsd [expr {$x0 + 0.25}] [expr {$y0 + 2.5}] [expr {$x0 + 0.75}] [expr {$y0 + 3.7}]
+        rect nsc [expr {$x0 + 0.415}] [expr {$y0 + 2.7}] [expr {$x0 + 0.585}] [expr {$y0 + 3.5}]
+        rect li [expr {$x0 + 0.33}] [expr {$y0 + 2.62}] [expr {$x0 + 0.67}] [expr {$y0 + 3.58}]
+        rect mcon [expr {$x0 + 0.415}] [expr {$y0 + 2.7}] [expr {$x0 + 0.585}] [expr {$y0 + 3.5}]
+        rect m1 [expr {$x0 + 0.36}] [expr {$y0 + 2.62}] [expr {$x0 + 0.64}] [expr {$y0 + 3.58}]
+        stack [expr {$x0 + 0.5}] [expr {$y0 + 3.1}]
+        bias_pin vdd [expr {$x0 + 0.5}] [expr {$y0 + 3.1}]
+    }
+    return $x1
+}
+
+proc bias_inv {in out x0 y0} {
+    set x [expr {$x0 + 1.46}]
+    set y [expr {$y0 + 0.3}]
+    place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$x - 0.46}] $y
+    place sky130_fd_sc_hd__inv_1 $x $y
+    square mcon [expr {$x + 0.485}] [expr {$y + 1.195}] 0.17
+    square mcon [expr {$x + 0.935}] [expr {$y + 1.2}] 0.17
+    rect m1 [expr {$x + 0.27}] [expr {$y + 1.05}] [expr {$x + 0.6}] [expr {$y + 1.34}]
+    rect m1 [expr {$x + 0.82}] [expr {$y + 1.05}] [expr {$x + 1.05}] [expr {$y + 1.35}]
+    via1 [expr {$x + 0.4}] [expr {$y + 1.195}]
+    via1 [expr {$x + 0.935}] [expr {$y + 1.2}]
+    rect m2 [expr {$x0 + 0.3}] [expr {$y + 1.035}] [expr {$x + 0.56}] [expr {$y + 1.355}]
+    rect m2 [expr {$x + 0.775}] [expr {$y + 1.04}] [expr {$x0 + 3.7}] [expr {$y + 1.36}]
+    foreach {net px py} [list $in [expr {$x0 + 0.5}] [expr {$y + 1.2}] $out [expr {$x0 + 3.5}] [expr {$y + 1.2}] vdd [expr {$x + 0.69}] [expr {$y + 2.72}]] {
+        if {$net ne "vdd"} {
+            via2 $px $py
+            via3 $px $py
+        } else {
+            stack $px $py
+        }
+        bias_pin $net $px $py
+    }
+    return [expr {$x0 + 4.0}]
+}
+
+# mos slots hold at most four fingers of at most 4 um, and a short device is
+# drawn as one wider finger, since the generator staggers the gate contacts of
+# short multi-finger devices
+proc bias_slots {w l m} {
+    if {$l < 0.26} {
+        set total [expr {$w * $m}]
+        set count [expr {int(ceil($total / 4.0 - 1e-9))}]
+        return [lrepeat $count [list [expr {$total / $count}] 1]]
+    }
+    set fingers $m
+    while {$w > 4.0} {
+        set w [expr {$w / 2.0}]
+        set fingers [expr {$fingers * 2}]
+    }
+    set slots {}
+    while {$fingers > 0} {
+        set nf [expr {min(4, $fingers)}]
+        lappend slots [list $w $nf]
+        incr fingers -$nf
+    }
+    return $slots
+}
+
+set bias_x0 -12.0
+set bias_y 4.0
+set resistors {}
+set x 0.0
+foreach part [split [string trim $bias_parts] \n] {
+    set part [string trim $part]
+    switch [lindex $part 0] {
+        inv {
+            lassign $part kind name in out
+            lappend inverters [list $in $out]
+        }
+        mos {
+            lassign $part kind name type w l m drain gate source
+            foreach slot [bias_slots $w $l $m] {
+                lappend slots [list $type {*}$slot $l [list $drain $gate $source]]
+            }
+        }
+        res {
+            lappend resistors [lrange $part 1 end]
+        }
+    }
+}
+
+# slots run leftwards from the straps, so widths are found before placing
+proc slot_width {slot} {
+    lassign $slot type w nf l nets
+    return [expr {($type eq "pfet" ? 1.2 : 0.3) + 1.5 + $nf * ($l + 0.29) + 0.5}]
+}
+set width [expr {4.0 * [llength $inverters]}]
+foreach slot $slots { set width [expr {$width + [slot_width $slot]}] }
+set x [expr {$bias_x0 - $width}]
+set bias_left $x
+rect m1 [expr {$x - 1.0}] $bias_y $bias_x0 [expr {$bias_y + 0.6}]
+stack [expr {$x - 0.6}] [expr {$bias_y + 0.3}]
+bias_pin vss [expr {$x - 0.6}] [expr {$bias_y + 0.3}]
+foreach inverter $inverters {
+    set x [bias_inv {*}$inverter $x $bias_y]
+}
+foreach slot $slots {
+    lassign $slot type w nf l nets
+    set x [bias_mos $type $w $l $nf $nets $x $bias_y]
+}
+
+# resistors stand above the channel, and their risers fall between the
+# risers of the device row
+set row_pins {}
+foreach net [array names pins] {
+    foreach pin $pins($net) { lappend row_pins [lindex $pin 0] }
+}
+proc clear_of_row {x} {
+    foreach other $::row_pins {
+        if {abs($other - $x) < 0.8} { return 0 }
+    }
+    return 1
+}
+set res_x [expr {$bias_left + 2.0}]
+set res_y [expr {$bias_y + 8.0 + 28 * $track_pitch}]
+foreach resistor $resistors {
+    lassign $resistor name l top bottom
+    set cell rt_res_l$l
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        device $cell res_high_po_0p35 [list w 0.35 l $l guard 0]
+        load rt_core
+    }
+    while {![clear_of_row $res_x] || ![clear_of_row [expr {$res_x + 0.8}]]} {
+        set res_x [expr {$res_x + 0.1}]
+    }
+    set half [expr {$l / 2.0 - 0.08 + 2.16}]
+    place $cell $res_x [expr {$res_y + $half}]
+    set lower [expr {$res_y + 1.08}]
+    set upper [expr {$res_y + 2.0 * $half - 1.08}]
+    stack $res_x $lower
+    stack $res_x $upper
+    rect m4 [expr {$res_x - 0.15}] [expr {$upper - 0.15}] [expr {$res_x + 0.95}] [expr {$upper + 0.15}]
+    bias_pin $bottom $res_x $lower
+    bias_pin $top [expr {$res_x + 0.8}] $upper
+    set res_x [expr {$res_x + 2.0}]
+}
+
+# bias rails reach the straps
+bias_pin vbn -6.5 {}
+bias_pin vbp -8.3 {}
+bias_pin vdd -4.3 {} via2
+bias_pin vss -2.3 {} via2
+
 set ring_tracks [assign_tracks ring]
 set line_tracks [assign_tracks line]
 set band_y(ring) [expr {$ring_y + $band_base}]
 set band_y(line) [expr {$line_y + $band_base}]
+set bias_tracks [assign_tracks bias]
+set band_y(bias) [expr {$bias_y + 8.0}]
 set cap_base [expr {$band_y(line) + $line_tracks * $track_pitch + 1.2}]
 
 foreach cap $cap_risers {
@@ -383,10 +648,18 @@ foreach net [lsort -dictionary [array names pins]] {
     set xs [lmap pin $pins($net) {lindex $pin 0}]
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x0 + 1.0)}]
-    rect m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    rect m3 $x0 [expr {$y - 0.17}] $x1 [expr {$y + 0.17}]
     foreach pin $pins($net) {
-        lassign $pin x py
-        rect m4 [expr {$x - 0.15}] [expr {min($py, $y)}] [expr {$x + 0.15}] [expr {max($py, $y)}]
+        lassign $pin x py via
+        if {$via eq "via2"} {
+            square m2 $x $y 0.4
+            rect m3 [expr {$x - 0.36}] [expr {$y - 0.17}] [expr {$x + 0.36}] [expr {$y + 0.17}]
+            square via2 $x $y 0.28
+            continue
+        }
+        if {$py ne ""} {
+            rect m4 [expr {$x - 0.15}] [expr {min($py, $y)}] [expr {$x + 0.15}] [expr {max($py, $y)}]
+        }
         via3 $x $y 1
     }
     set track_y($net) $y
@@ -395,7 +668,7 @@ foreach net [lsort -dictionary [array names pins]] {
 
 # ports
 set index 2
-foreach net {ck_line ck_line_b ck_ref ck_ref_b ref_p ref_n} {
+foreach net {ck_line ck_line_b ck_ref ck_ref_b ref_p ref_n en hold dac0 dac1 dac2 dac3 dac4 vctrl vbref} {
     set x $track_x($net)
     port_label $net m3 $x [expr {$track_y($net) - 0.15}] [expr {$x + 0.4}] [expr {$track_y($net) + 0.15}] $index
     incr index
