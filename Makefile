@@ -3,8 +3,10 @@ SIGNOFF ?= signoff
 JOBS ?= 5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl unit sim test lock clean
+.PHONY: all rtl unit sim test lock layout layout-plot clean
 
 all: rtl
 
@@ -13,6 +15,19 @@ rtl: build/rtl/rt_startup.vvp
 build/rtl/rt_startup.vvp: rtl/rt_startup.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+layout: build/layout/rt_core.gds
+
+# magic keeps its exit status at zero after a script error, so the GDS is checked
+build/layout/rt_core.gds: layout/rt_core.tcl spice/rt_core.spice
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rt_core.tcl < /dev/null > build/layout.log 2>&1
+	test -s $@
+
+layout-plot: build/layout/rt_core.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/rt_core_plot.py $< doc/plots/rt_core.png
 
 unit:
 	tclsh tests/all.tcl
