@@ -39,7 +39,7 @@ sim: rtl
 	$(SIGNOFF) sim signoff/rimtimer.toml lock --corner $(CORNER)
 	$(SIGNOFF) sim signoff/rimtimer.toml transfer --corner $(CORNER)
 
-test: rtl unit
+test: rtl unit layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

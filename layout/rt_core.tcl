@@ -147,16 +147,20 @@ proc delay_cell {name variant} {
 
     # vbp gates to their rail
     rect m1 2.055 11.765 3.945 11.995
-    via1 3.0 11.88
-    rect m2 2.8 10.65 3.2 12.05
-    via2 3.0 10.85
     rect m3 0 10.6 $w 11.1
+    if {$variant ne "dummy"} {
+        via1 3.0 11.88
+        rect m2 2.8 10.65 3.2 12.05
+        via2 3.0 10.85
+    }
 
     # vbn rail
     rect m3 0 5.2 $w 5.75
 
     if {$variant eq "dummy"} {
-        # tail, inputs and tail gate tied to vss, so the cell draws no current
+        # tail, inputs and tail gate at vss and load gates at vdd, so the cell
+        # draws no current and adds no load to vbn or vbp
+        rect m1 2.305 11.995 2.535 12.2
         rect m1 2.095 5.2 2.325 5.59
         rect m1 1.355 5.36 4.645 5.59
         rect m1 1.355 5.59 1.645 6.5

@@ -35,12 +35,12 @@ xr5 ph4 ph12 ph5 ph13 vbn vbp vdd vdd vss rt_delay_cell
 xr6 ph5 ph13 ph6 ph14 vbn vbp vdd vdd vss rt_delay_cell
 xr7 ph6 ph14 ph7 ph15 vbn vbp vdd vdd vss rt_delay_cell
 
-* dummy cells beyond both ends of the line and the ring, tail and inputs at vss
-xdl0 vss vss dl0_p dl0_n vss vbp vdd vdd vss rt_delay_cell
-xdl1 vss vss dl1_p dl1_n vss vbp vdd vdd vss rt_delay_cell
-xdl2 vss vss dl2_p dl2_n vss vbp vdd vdd vss rt_delay_cell
-xdr0 vss vss dr0_p dr0_n vss vbp vdd vdd vss rt_delay_cell
-xdr1 vss vss dr1_p dr1_n vss vbp vdd vdd vss rt_delay_cell
+* dummy cells beyond both ends of the line and the ring, off and loading neither bias
+xdl0 vss vss dl0_p dl0_n vss vdd vdd vdd vss rt_delay_cell
+xdl1 vss vss dl1_p dl1_n vss vdd vdd vdd vss rt_delay_cell
+xdl2 vss vss dl2_p dl2_n vss vdd vdd vdd vss rt_delay_cell
+xdr0 vss vss dr0_p dr0_n vss vdd vdd vdd vss rt_delay_cell
+xdr1 vss vss dr1_p dr1_n vss vdd vdd vdd vss rt_delay_cell
 
 * tap-like loads where no interpolator hangs
 xcsr_p sr_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
