@@ -8,10 +8,10 @@ addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 # geometry helpers, um
 
-proc q {v} { return [expr {round($v / 0.005)}] }
+proc grid {v} { return [expr {round($v / 0.005)}] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [q $x0] [q $y0] [q $x1] [q $y1]
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
     paint $layer
 }
 
@@ -51,15 +51,15 @@ proc stack {x y} {
 
 # a mirrored instance is flipped in place about the centre of its bounding box
 proc place {cell x y {mirror 0}} {
-    box values [q $x] [q $y] [q $x] [q $y]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
     getcell $cell child 0 0
     if {$mirror} { sideways }
 }
 
-proc port_label {name layer x0 y0 x1 y1 index} {
-    box values [q $x0] [q $y0] [q $x1] [q $y1]
+proc port_label {name layer x0 y0 x1 y1 {index ""}} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
     label $name c $layer
-    port make $index
+    if {$index ne ""} { port make $index }
 }
 
 # devices from the kit generators
@@ -76,12 +76,11 @@ device rt_pair_dev nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device rt_tail_dev nfet_01v8 {w 4 l 0.5 nf 2 guard 0 topc 1 botc 0}
 device rt_load_dev pfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device rt_start_dev pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
-device rt_mim_dev cap_mim_m3_1 {w 5 l 5 bconnect 0}
+device rt_mim_dev cap_mim_m3_1 {w 5 l 5}
 
 # delay cell
 
 set cell_width 8.4
-set cell_height 17.6
 set band_base 18.3
 set track_pitch 0.7
 set cell_pins {outn 0.72 13.15 inp 1.5 6.48 inn 4.5 6.48 outp 5.28 13.15 pull_b 7.2 11.88}
@@ -235,10 +234,9 @@ foreach k $fold {
     }
     lappend ring_row xr$k $type {*}$in ph$k ph[expr {$k + 8}]
 }
-lappend ring_row dr3 rt_cell_dummy {} {} {} {}
+lappend ring_row dr1 rt_cell_dummy {} {} {} {}
 
-# pins of each net, as {x y}
-# a pin with no height meets its track where it stands
+# pins of each net; a pin with no height meets its track where it stands
 proc add_pin {net x y {via via3}} {
     if {$net eq ""} return
     lappend ::pins($net) [list $x $y $via]
@@ -282,19 +280,6 @@ foreach y0 [list $ring_y $line_y] columns [list $ring_columns $line_columns] {
     rect m1 -4.6 [expr {$y0 + 16.8}] $x1 [expr {$y0 + 17.4}]
     rect m3 -6.8 [expr {$y0 + 5.2}] $x1 [expr {$y0 + 5.75}]
     rect m3 -8.6 [expr {$y0 + 10.6}] $x1 [expr {$y0 + 11.1}]
-}
-
-# supply and bias straps left of the rows
-set top_y [expr {$line_y + 60.0}]
-rect m2 -2.6 0 -2.0 $top_y
-rect m2 -4.6 0 -4.0 $top_y
-rect m4 -6.8 0 -6.2 $top_y
-rect m4 -8.6 0 -8.0 $top_y
-foreach y0 [list $ring_y $line_y] {
-    via1 -2.3 [expr {$y0 + 0.3}]
-    via1 -4.3 [expr {$y0 + 17.1}]
-    via3 -6.5 [expr {$y0 + 5.475}]
-    via3 -8.3 [expr {$y0 + 10.85}]
 }
 
 # kick inverter and its tap, in the free corner of the ring row
@@ -536,6 +521,7 @@ proc bias_slots {w l m} {
 
 set bias_x0 -12.0
 set bias_y 4.0
+set bias_channel_tracks 27
 set resistors {}
 set x 0.0
 foreach part [split [string trim $bias_parts] \n] {
@@ -590,7 +576,7 @@ proc clear_of_row {x} {
     return 1
 }
 set res_x [expr {$bias_left + 2.0}]
-set res_y [expr {$bias_y + 8.0 + 28 * $track_pitch}]
+set res_y [expr {$bias_y + 8.0 + ($bias_channel_tracks + 1) * $track_pitch}]
 foreach resistor $resistors {
     lassign $resistor name l top bottom
     set cell rt_res_l$l
@@ -625,6 +611,11 @@ set band_y(ring) [expr {$ring_y + $band_base}]
 set band_y(line) [expr {$line_y + $band_base}]
 set bias_tracks [assign_tracks bias]
 set band_y(bias) [expr {$bias_y + 8.0}]
+puts "tracks: ring $ring_tracks, line $line_tracks, bias $bias_tracks"
+
+# the bias channel must stay below the resistors and clear of the line row's
+# rails, which its supply and bias tracks cross on their way to the straps
+if {$bias_tracks > $bias_channel_tracks} { error "bias channel needs $bias_tracks tracks" }
 set cap_base [expr {$band_y(line) + $line_tracks * $track_pitch + 1.2}]
 
 foreach cap $cap_risers {
@@ -646,6 +637,18 @@ foreach cap $cap_risers {
 set cap_top [expr {$cap_base + $cap_pitch + 5.4}]
 rect m3 -2.6 [expr {$cap_top - 1.0}] [expr {$rows_right}] $cap_top
 via2 -2.3 [expr {$cap_top - 0.5}]
+
+# supply and bias straps left of the rows
+rect m2 -2.6 0 -2.0 $cap_top
+rect m2 -4.6 0 -4.0 $cap_top
+rect m4 -6.8 0 -6.2 $cap_top
+rect m4 -8.6 0 -8.0 $cap_top
+foreach y0 [list $ring_y $line_y] {
+    via1 -2.3 [expr {$y0 + 0.3}]
+    via1 -4.3 [expr {$y0 + 17.1}]
+    via3 -6.5 [expr {$y0 + 5.475}]
+    via3 -8.3 [expr {$y0 + 10.85}]
+}
 
 foreach net [lsort -dictionary [array names pins]] {
     set y [expr {$band_y($band_of($net)) + $track_of($net) * $track_pitch}]
@@ -684,10 +687,12 @@ for {set k 0} {$k < 16} {incr k} {
         incr index
     }
 }
-port_label vdd m2 -4.6 1.0 -4.0 1.6 [incr index]
+port_label vdd m2 -4.6 1.0 -4.0 1.6 $index
 port_label vss m2 -2.6 1.0 -2.0 1.6 [incr index]
-port_label vbn m4 -6.8 1.0 -6.2 1.6 [incr index]
-port_label vbp m4 -8.6 1.0 -8.0 1.6 [incr index]
+
+# inner nets named for probes
+port_label vbn m4 -6.8 1.0 -6.2 1.6
+port_label vbp m4 -8.6 1.0 -8.0 1.6
 
 select top cell
 save rt_core
