@@ -342,7 +342,9 @@ foreach {inst nets} $cap_nets {
     }
 }
 
-# replica bias, from this list of rt_replica_bias; fingers and slots follow m
+# replica bias, from this list of rt_replica_bias in placing order, so that
+# each bit's switches sit by its sources and the replica loop stays short;
+# fingers and slots follow m
 # mos: name type w l m drain gate source; res: name l end end; inv: name in out
 set bias_parts {
     inv xien en en_b
@@ -351,49 +353,49 @@ set bias_parts {
     inv xid2 dac2 dac2_b
     inv xid3 dac3 dac3_b
     inv xid4 dac4 dac4_b
+    mos xmsw0 pfet 0.5 0.15 1 vbn dac0_b nd0
+    mos xmdump0 pfet 0.5 0.15 1 vss dac0 nd0
+    mos xmd0 pfet 0.6 3 1 nd0 nr2 vdd
+    mos xmsw1 pfet 0.5 0.15 2 vbn dac1_b nd1
+    mos xmdump1 pfet 0.5 0.15 2 vss dac1 nd1
+    mos xmd1 pfet 0.6 3 2 nd1 nr2 vdd
+    mos xmsw2 pfet 0.5 0.15 4 vbn dac2_b nd2
+    mos xmdump2 pfet 0.5 0.15 4 vss dac2 nd2
+    mos xmd2 pfet 0.6 3 4 nd2 nr2 vdd
+    mos xmsw3 pfet 0.5 0.15 8 vbn dac3_b nd3
+    mos xmdump3 pfet 0.5 0.15 8 vss dac3 nd3
+    mos xmd3 pfet 0.6 3 8 nd3 nr2 vdd
+    mos xmsw4 pfet 0.5 0.15 16 vbn dac4_b nd4
+    mos xmdump4 pfet 0.5 0.15 16 vss dac4 nd4
+    mos xmd4 pfet 0.6 3 16 nd4 nr2 vdd
+    mos xmb0 pfet 3 1 2 vbn nr2 vdd
+    mos xmr3 pfet 4 1 1 nr2 nr2 vdd
+    mos xmr4 pfet 4 1 1 vbref nr2 vdd
+    mos xmp1 pfet 0.42 0.15 1 nr2 en vdd
+    mos xms1 pfet 0.42 4 1 nst en_b vdd
     mos xmr1 nfet 2 1 1 vbref vbref vss
     mos xmr2 nfet 8 1 1 nr2 vbref rs
     mos xms2 nfet 2 0.5 1 nst vbref vss
     mos xms3 nfet 0.42 0.5 1 nr2 nst vss
     mos xmp2 nfet 0.42 0.15 1 vbref en_b vss
     mos xmp3 nfet 0.42 0.15 1 nst en_b vss
-    mos xmp4 nfet 0.42 0.15 1 vbn en_b vss
     mos xmg1 nfet 2 0.5 1 ng1 vctrl sg1
+    mos xmg5 pfet 2 1 1 ng1 ng1 vdd
+    mos xmg6 pfet 2 1 1 vbn ng1 vdd
     mos xmn nfet 2 0.5 1 vbn vbn vss
+    mos xmp4 nfet 0.42 0.15 1 vbn en_b vss
+    mos xmv1 pfet 1 0.15 1 ndiv en_b vdd
     mos xmh nfet 1 0.15 1 vctrl hold vmid
     mos xmq1 nfet 2 0.15 1 vrep vdd nqt
     mos xmq2 nfet 4 0.5 1 nqt vbn vss
+    mos xmq3 pfet 2 0.15 1 vrep vrep vdd
+    mos xmq4 pfet 2 0.15 1 vrep vbp vdd
     mos xma1 nfet 4 0.5 1 na1 vrep nat
     mos xma2 nfet 4 0.5 1 vbp vmid nat
     mos xma3 nfet 2 1 1 nat vbref vss
-    mos xmr3 pfet 4 1 1 nr2 nr2 vdd
-    mos xmr4 pfet 4 1 1 vbref nr2 vdd
-    mos xms1 pfet 0.42 4 1 nst en_b vdd
-    mos xmp1 pfet 0.42 0.15 1 nr2 en vdd
-    mos xmp5 pfet 0.42 0.15 1 vbp en vdd
-    mos xmb0 pfet 3 1 2 vbn nr2 vdd
-    mos xmd0 pfet 0.6 3 1 nd0 nr2 vdd
-    mos xmd1 pfet 0.6 3 2 nd1 nr2 vdd
-    mos xmd2 pfet 0.6 3 4 nd2 nr2 vdd
-    mos xmd3 pfet 0.6 3 8 nd3 nr2 vdd
-    mos xmd4 pfet 0.6 3 16 nd4 nr2 vdd
-    mos xmsw0 pfet 0.5 0.15 1 vbn dac0_b nd0
-    mos xmsw1 pfet 0.5 0.15 2 vbn dac1_b nd1
-    mos xmsw2 pfet 0.5 0.15 4 vbn dac2_b nd2
-    mos xmsw3 pfet 0.5 0.15 8 vbn dac3_b nd3
-    mos xmsw4 pfet 0.5 0.15 16 vbn dac4_b nd4
-    mos xmdump0 pfet 0.5 0.15 1 vss dac0 nd0
-    mos xmdump1 pfet 0.5 0.15 2 vss dac1 nd1
-    mos xmdump2 pfet 0.5 0.15 4 vss dac2 nd2
-    mos xmdump3 pfet 0.5 0.15 8 vss dac3 nd3
-    mos xmdump4 pfet 0.5 0.15 16 vss dac4 nd4
-    mos xmg5 pfet 2 1 1 ng1 ng1 vdd
-    mos xmg6 pfet 2 1 1 vbn ng1 vdd
-    mos xmv1 pfet 1 0.15 1 ndiv en_b vdd
-    mos xmq3 pfet 2 0.15 1 vrep vrep vdd
-    mos xmq4 pfet 2 0.15 1 vrep vbp vdd
     mos xma4 pfet 4 0.5 1 na1 na1 vdd
     mos xma5 pfet 4 0.5 1 vbp na1 vdd
+    mos xmp5 pfet 0.42 0.15 1 vbp en vdd
     res xrs 5 rs vss
     res xrg 30 sg1 vss
     res xrv1 40 ndiv vmid
@@ -493,7 +495,7 @@ proc bias_inv {in out x0 y0} {
         }
         bias_pin $net $px $py
     }
-    return [expr {$x0 + 4.0}]
+    return [expr {$x0 + 4.4}]
 }
 
 # mos slots hold at most four fingers of at most 4 um, and a short device is
@@ -548,7 +550,7 @@ proc slot_width {slot} {
     lassign $slot type w nf l nets
     return [expr {($type eq "pfet" ? 1.2 : 0.3) + 1.5 + $nf * ($l + 0.29) + 0.5}]
 }
-set width [expr {4.0 * [llength $inverters]}]
+set width [expr {4.4 * [llength $inverters]}]
 foreach slot $slots { set width [expr {$width + [slot_width $slot]}] }
 set x [expr {$bias_x0 - $width}]
 set bias_left $x
@@ -575,8 +577,8 @@ proc clear_of_row {x} {
     }
     return 1
 }
-set res_x [expr {$bias_left + 2.0}]
 set res_y [expr {$bias_y + 8.0 + ($bias_channel_tracks + 1) * $track_pitch}]
+set placed {}
 foreach resistor $resistors {
     lassign $resistor name l top bottom
     set cell rt_res_l$l
@@ -584,9 +586,16 @@ foreach resistor $resistors {
         device $cell res_high_po_0p35 [list w 0.35 l $l guard 0]
         load rt_core
     }
-    while {![clear_of_row $res_x] || ![clear_of_row [expr {$res_x + 0.8}]]} {
-        set res_x [expr {$res_x + 0.1}]
+
+    # nearest free place to the device that the resistor's first end serves
+    set start [tcl::mathfunc::min {*}[lmap pin $pins($top) {lindex $pin 0}]]
+    for {set step 0} {1} {incr step} {
+        set res_x [expr {$start + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
+        if {$res_x < $bias_left + 1.0 || $res_x > $bias_x0 - 2.0} continue
+        if {![clear_of_row $res_x] || ![clear_of_row [expr {$res_x + 0.8}]]} continue
+        if {[lsearch -exact [lmap other $placed {expr {abs($other - $res_x) < 2.0}}] 1] < 0} break
     }
+    lappend placed $res_x
     set half [expr {$l / 2.0 - 0.08 + 2.16}]
     place $cell $res_x [expr {$res_y + $half}]
     set lower [expr {$res_y + 1.08}]
@@ -596,7 +605,6 @@ foreach resistor $resistors {
     rect m4 [expr {$res_x - 0.15}] [expr {$upper - 0.15}] [expr {$res_x + 0.95}] [expr {$upper + 0.15}]
     bias_pin $bottom $res_x $lower
     bias_pin $top [expr {$res_x + 0.8}] $upper
-    set res_x [expr {$res_x + 2.0}]
 }
 
 # bias rails reach the straps
