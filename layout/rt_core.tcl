@@ -197,10 +197,10 @@ delay_cell rt_cell_dummy dummy
 
 load rt_core -silent
 
-# Line and ring share the folded order 0 7 1 6 2 5 3 4, so every stage wire of
+# line and ring share the folded order 0 7 1 6 2 5 3 4, so every stage wire of
 # both spans one or two cells and the ring's wrap is no longer than the others.
-# The line's pre-cell and end cell sit two cells from cells 0 and 7, and the
-# reference path mirrors the line's entry at the far end of the row.
+# the line's pre-cell and end cell sit two cells from cells 0 and 7, and the
+# reference path mirrors the line's entry at the far end of the row
 set fold {0 7 1 6 2 5 3 4}
 set line_row {
     dl0 rt_cell_dummy {} {} {} {}
@@ -236,7 +236,7 @@ foreach k $fold {
 }
 lappend ring_row dr1 rt_cell_dummy {} {} {} {}
 
-# pins of each net; a pin with no height meets its track where it stands
+# a pin with no height meets its track where it stands
 proc add_pin {net x y {via via3}} {
     if {$net eq ""} return
     lappend ::pins($net) [list $x $y $via]
@@ -306,8 +306,8 @@ port_label kick m2 [expr {$kick_x - 1.6}] [expr {$kick_y + 1.035}] [expr {$kick_
 # tap loads of the entry and end cells, a pair above each driving cell
 set cap_nets {xsl {sl_p sl_n} xpl {lp_p lp_n} xel {el_p el_n} xer {er_p er_n} xpr {ref_p ref_n} xsr {sr_p sr_n}}
 
-# stage wires: one m3 track per net in the band above its row, with m4 risers
-# from the pins; tracks are shared where the nets' spans do not overlap
+# every net gets an m3 track in the band above its row, reached by m4 risers
+# from its pins, and nets whose spans do not overlap share a track
 proc assign_tracks {band} {
     set spans {}
     foreach net [array names ::pins] {
@@ -343,9 +343,9 @@ foreach {inst nets} $cap_nets {
 }
 
 # replica bias, from this list of rt_replica_bias in placing order, so that
-# each bit's switches sit by its sources and the replica loop stays short;
-# fingers and slots follow m
-# mos: name type w l m drain gate source; res: name l end end; inv: name in out
+# each bit's switches sit by its sources and the replica loop stays short.
+# a line is an inverter (name, in, out), a mos (name, type, w, l, m, drain,
+# gate, source) or a resistor (name, l, top, bottom)
 set bias_parts {
     inv xien en en_b
     inv xid0 dac0 dac0_b
