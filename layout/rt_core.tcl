@@ -316,8 +316,14 @@ proc assign_tracks {band} {
         if {[info exists ::cap_x($net)]} { lappend xs {*}$::cap_x($net) }
         lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set ends {}
+    # the start-up node charges from a 1 uA source, so it takes the lowest track
+    set first {}
+    set rest {}
     foreach span [lsort -real -index 1 $spans] {
+        if {[lindex $span 0] in {nst vbref}} { lappend first $span } else { lappend rest $span }
+    }
+    set ends {}
+    foreach span [concat $first $rest] {
         lassign $span net x0 x1
         set track 0
         while {$track < [llength $ends] && [lindex $ends $track] > $x0 - 1.0} { incr track }
@@ -373,12 +379,12 @@ set bias_parts {
     mos xmr4 pfet 4 1 1 vbref nr2 vdd
     mos xmp1 pfet 0.42 0.15 1 nr2 en vdd
     mos xms1 pfet 0.42 4 1 nst en_b vdd
+    mos xms3 nfet 0.42 0.5 1 nr2 nst vss
+    mos xms2 nfet 2 0.5 1 nst vbref vss
+    mos xmp3 nfet 0.42 0.15 1 nst en_b vss
     mos xmr1 nfet 2 1 1 vbref vbref vss
     mos xmr2 nfet 8 1 1 nr2 vbref rs
-    mos xms2 nfet 2 0.5 1 nst vbref vss
-    mos xms3 nfet 0.42 0.5 1 nr2 nst vss
     mos xmp2 nfet 0.42 0.15 1 vbref en_b vss
-    mos xmp3 nfet 0.42 0.15 1 nst en_b vss
     mos xmg1 nfet 2 0.5 1 ng1 vctrl sg1
     mos xmg5 pfet 2 1 1 ng1 ng1 vdd
     mos xmg6 pfet 2 1 1 vbn ng1 vdd
