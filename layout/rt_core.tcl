@@ -146,7 +146,7 @@ proc delay_cell {name variant} {
 
     # vbp gates to their rail
     rect m1 2.055 11.765 3.945 11.995
-    rect m3 0 10.6 $w 11.1
+    rect m3 0 10.68 $w 11.02
     if {$variant ne "dummy"} {
         via1 3.0 11.88
         rect m2 2.8 10.65 3.2 12.05
@@ -154,7 +154,7 @@ proc delay_cell {name variant} {
     }
 
     # vbn rail
-    rect m3 0 5.2 $w 5.75
+    rect m3 0 5.3 $w 5.64
 
     if {$variant eq "dummy"} {
         # tail, inputs and tail gate at vss and load gates at vdd, so the cell
@@ -278,8 +278,8 @@ foreach y0 [list $ring_y $line_y] columns [list $ring_columns $line_columns] {
     set x1 [expr {$columns * $cell_width}]
     rect m1 -2.6 $y0 $x1 [expr {$y0 + 0.6}]
     rect m1 -4.6 [expr {$y0 + 16.8}] $x1 [expr {$y0 + 17.4}]
-    rect m3 -6.8 [expr {$y0 + 5.2}] $x1 [expr {$y0 + 5.75}]
-    rect m3 -8.6 [expr {$y0 + 10.6}] $x1 [expr {$y0 + 11.1}]
+    rect m3 -6.8 [expr {$y0 + 5.3}] $x1 [expr {$y0 + 5.64}]
+    rect m3 -8.6 [expr {$y0 + 10.68}] $x1 [expr {$y0 + 11.02}]
 }
 
 # kick inverter and its tap, in the free corner of the ring row
