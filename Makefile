@@ -8,7 +8,7 @@ CORNER ?= tt_1v80_27c
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl unit sim test lock layout layout-plot clean
+.PHONY: all rtl unit sim test lock layout layout-plot crossings clean
 
 all: rtl
 
@@ -46,6 +46,13 @@ test: rtl unit layout
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
+
+# block benches and searching benches once at the crossings, outside sign-off
+CROSSING_BENCHES := stability startup pfd converter pump slice bias linearity
+
+crossings: rtl
+	tclsh scripts/crossings.tcl crossings/rimtimer_crossings.toml build/crossings $(JOBS) $(CROSSING_BENCHES)
+	tclsh scripts/crossings_report.tcl build/crossings > doc/crossings.md
 
 clean:
 	rm -rf build
