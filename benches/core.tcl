@@ -4,15 +4,13 @@
 source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
-# free-running ring beside the line at the present vtrim: ring period and tap 8 lag
-proc ring_run {name supply} {
+# period of the free-running ring over eight periods from a start time, and the tap 8 lag there
+proc ring_measure {name from} {
     return [join [list \
-        "save v(ph0) v(ph8) v(ref_p) v(ref_n) v(lt7) v(lt15)" \
-        "tran 0.1n 60n 0 20p" \
-        "meas tran ring_first when v(ph0)=v(ph8) rise=1 from=36n" \
-        "meas tran ring_last when v(ph0)=v(ph8) rise=5 from=36n" \
-        "let period = (ring_last - ring_first)/4" \
-        "meas tran reference when v(ref_p)=v(ref_n) rise=1 from=44n" \
+        "meas tran ring_first when v(ph0)=v(ph8) rise=1 from=$from" \
+        "meas tran ring_last when v(ph0)=v(ph8) rise=9 from=$from" \
+        "let period = (ring_last - ring_first)/8" \
+        "meas tran reference when v(ref_p)=v(ref_n) rise=2 from=$from" \
         "let window = reference - 2e-9" \
         "meas tran tap when v(lt7)=v(lt15) rise=1 from=\$&window" \
         "let lag = tap - reference" \
@@ -23,15 +21,20 @@ proc ring_run {name supply} {
 proc main {} {
     set supply [::deckrun::environment SIGNOFF_VDD]
 
-    # trim, then kick the ring and detune the trim by 1 % of the line delay
+    # Trim, kick the ring, then detune the trim by 1 % of the line delay while the ring keeps running,
+    # so both periods are read long after the kick.
     set control [join [list \
         [::deckrun::operating_point_control $supply] \
-        "alter @vkick\[pulse\] = \[ 0 $supply 2n 100p 100p 4n 1u \]" \
-        [ring_run trimmed $supply] \
         "setplot const" \
         "let detuned = trim1 + 20e-12/slope" \
-        "alter vtrim dc = \$&detuned" \
-        [ring_run detuned $supply]] \n]
+        "alter @vkick\[pulse\] = \[ 0 $supply 2n 100p 100p 4n 1u \]" \
+        "save v(ph0) v(ph8) v(ref_p) v(ref_n) v(lt7) v(lt15)" \
+        "stop when time = 72n" \
+        "tran 0.1n 124n 0 20p" \
+        [ring_measure trimmed 36n] \
+        "alter vtrim dc = \$&const.detuned" \
+        "resume" \
+        [ring_measure detuned 84n]] \n]
     set body "[::deckrun::line_circuit lineload]\n.options klu\n.control\n$control\n.endc\n"
     set output [::deckrun::run core [::deckrun::deck "rimtimer core, ring beside the trimmed line" $body]]
     set point [::deckrun::operating_values $output]

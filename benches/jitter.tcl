@@ -4,30 +4,54 @@
 source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
-# One cell at the locked bias, each output loaded so that the cell delays about a ring stage. The
-# crossing slope comes from a transient in which a driver cell shapes the edge as a ring stage would.
+# One cell biased so that it delays a ring stage (250 ps) with a ring stage's load: the DAC is searched and
+# vctrl trimmed on the cell itself, which costs seconds where a search of the whole line costs minutes.
+# The crossing slope comes from a transient in which a driver cell shapes the edge as a ring stage would.
 # The noise comes from a second copy whose inputs sit at the balanced point through a bench source, so
 # the driver's noise, which belongs to its own crossing, is not counted twice. Noise slower than one
 # ring period moves neighbouring periods alike and is left out of period jitter.
+proc delay_trial {} {
+    return [join {
+        "tran 2p 3n"
+        "meas tran crossing when v(bp)=v(bn) cross=1"
+        "meas tran driven when v(ap)=v(an) cross=1"
+        "let delay = crossing - driven"
+        "set delaytext = \"$&delay\""
+    } \n]
+}
+
 proc main {} {
     set supply [::deckrun::environment SIGNOFF_VDD]
-    set point [::deckrun::operating_point $supply]
-    ::rt::figure search_code [dict get $point code]
-    set code [dict get $point code]
-    set dacs [join [lmap bit {0 1 2 3 4} {
-        string cat "vdac$bit dac$bit 0 " [expr {($code >> $bit) & 1 ? $supply : 0}]
-    }] \n]
+    set centre [expr {$supply / 2.0}]
+    set lines {"setplot const" "let code = 0"}
+    foreach bit {4 3 2 1 0} {
+        lappend lines "setplot const" "let trial = code + [expr {1 << $bit}]"
+        lappend lines {*}[::deckrun::dac_lines trial $supply]
+        lappend lines [delay_trial] "if delay > 250e-12" "setplot const" "let code = trial" "end"
+    }
+    lappend lines "setplot const" {*}[::deckrun::dac_lines code $supply] {echo "search_code = $&code"}
+    lappend lines "let trim0 = $centre" "alter vvctrl dc = \$&trim0" [delay_trial] {set delay0 = "$delaytext"}
+    lappend lines "setplot const" "let trim1 = [format %.6g [expr {$centre + 0.05}]]" "alter vvctrl dc = \$&trim1" \
+        [delay_trial] {set delay1 = "$delaytext"}
+    lappend lines "repeat 4" "setplot const" {let d0 = $delay0 - 250e-12} {let d1 = $delay1 - 250e-12}
+    lappend lines "if abs(d1) < 0.05e-12" "break" "end"
+    lappend lines "let trim2 = trim1 - d1*(trim1 - trim0)/(d1 - d0)" "let trim0 = trim1" "let trim1 = trim2" \
+        {set delay0 = "$delay1"} "alter vvctrl dc = \$&trim1" [delay_trial] {set delay1 = "$delaytext"} "end"
+    lappend lines "setplot const" {echo "trim_vctrl = $&trim1"}
+    set search [join $lines \n]
+
+    set dacs [join [lmap bit {0 1 2 3 4} {string cat "vdac$bit dac$bit 0 0"}] \n]
     set common [expr {0.75 * $supply}]
-    set body [string map [list @DACS@ $dacs @VCTRL@ [dict get $point vctrl] @CM@ $common] {
+    set body [string map [list @DACS@ $dacs @CENTRE@ $centre @CM@ $common @SEARCH@ $search] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vhold hold 0 0
 @DACS@
-vvctrl vctrl_source 0 @VCTRL@
+vvctrl vctrl_source 0 @CENTRE@
 rvctrl vctrl_source vctrl 1k
 xbias en hold dac0 dac1 dac2 dac3 dac4 vctrl vmid vbref vbn vbp vrep vrep vdd 0 rt_replica_bias
-cwbn vbn 0 60f
-cwbp vbp 0 60f
+cwbn vbn 0 133f
+cwbp vbp 0 72f
 
 * slope: a ring-like edge through a driver cell
 vrampp rampp 0 pwl(0 {@CM@-0.45} 1n {@CM@-0.45} 1.25n {@CM@+0.45})
@@ -55,6 +79,7 @@ xcqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcqcp qcp 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcqcn qcn 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .control
+@SEARCH@
 tran 2p 3n
 let diff = v(bp) - v(bn)
 meas tran crossing when diff=0 cross=1
@@ -65,7 +90,6 @@ let cell_delay = crossing - driven
 echo "cell_delay = $&cell_delay"
 echo "crossing_slope = $&slope"
 noise v(qp,qn) vbalance dec 40 40e6 20e9
-setplot noise2
 echo "output_noise = $&onoise_total"
 .endc
 }]
@@ -73,6 +97,8 @@ echo "output_noise = $&onoise_total"
     set slope [::deckrun::value $output crossing_slope]
     set noise [::deckrun::value $output output_noise]
     set delay [::deckrun::value $output cell_delay]
+    ::rt::figure search_code [::deckrun::value $output search_code]
+    ::rt::figure trim_vctrl_v [::deckrun::value $output trim_vctrl]
     ::rt::figure cell_delay_ps [expr {1e12 * $delay}]
     ::rt::figure output_noise_uv [expr {1e6 * $noise}]
     ::rt::figure cell_jitter_ps [::rt::crossing_jitter $noise $slope 1]
