@@ -88,7 +88,7 @@ The first vctrl trim took a fixed number of secant steps. When the lag reached e
 
 ## Jitter estimate at a fixed code
 
-The jitter bench held the DAC at code 16 with vctrl at vmid, counted the noise of the driver cell through the gain of the cell under test, integrated from 1 MHz, and loaded each output with half a ring stage, so the estimate followed the code's distance from lock rather than the corner (6.7 ps at tt against 3.8 ps at ss_1v71_0c). The bench now biases the cell at the searched code and trimmed vctrl, searches the DAC and trims vctrl on the cell itself until it delays 250 ps with a ring stage's load, takes the noise from a copy whose inputs sit at the balanced point through a bench source, and integrates from 40 MHz (one ring period). It reads 1.66 ps at tt.
+The jitter bench held the DAC at code 16 with vctrl at vmid, counted the noise of the driver cell through the gain of the cell under test, integrated from 1 MHz, and loaded each output with half a ring stage, so the estimate followed the code's distance from lock rather than the corner (6.7 ps at tt against 3.8 ps at ss_1v71_0c). The bench now searches the DAC and trims vctrl on the cell itself until it delays 250 ps with a ring stage's load, takes the noise from a copy whose inputs sit at the balanced point through a bench source, and integrates from 40 MHz (one ring period). It reads 1.66 ps at tt.
 
 ## Whole-circuit runs over the CI budget
 
