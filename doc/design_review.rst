@@ -105,7 +105,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - lock_bubbles row of the lock bench at every corner, and bubbles of the transfer bench.
    * - The jitter estimate was larger at tt (6.7 ps) than at ss_1v71_0c (3.8 ps).
      - minor
-     - The bench biased the cell at a fixed code, counted the driver's noise through the cell's gain, integrated from 1 MHz and loaded half a ring stage. It now biases the cell at the trimmed operating point, reads the noise of a copy held at its balanced point, integrates from one ring period and loads a full stage.
+     - The bench biased the cell at a fixed code, counted the driver's noise through the cell's gain, integrated from 1 MHz and loaded half a ring stage. It now biases the cell so that it delays 250 ps with a ring stage's load, reads the noise of a copy held at its balanced point and integrates from one ring period.
      - jitter bench (stretch) at every corner.
    * - Two integer codes carry their own quantization, so a code difference cannot show a phase loss under half an LSB.
      - serious
