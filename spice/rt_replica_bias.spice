@@ -4,11 +4,11 @@
 * enable
 xien en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 
-* unit reference, beta multiplier
+* bias reference, beta multiplier, for the amplifier tails and vbref
 xmr1 vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit reference diode, 20 uA at tt and the pattern every mirror copies
 xmr2 nr2 vbref rs vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times xmr1, so rs alone sets the unit current
 xrs rs vss vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kohm with xmr2 four times wider gives the 20 uA unit
-xmr3 nr2 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long pmos mirror, gate shared by every pmos source below
+xmr3 nr2 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long pmos mirror
 xmr4 vbref nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xmr3
 
 * reference start-up
@@ -21,10 +21,27 @@ xmp1 nr2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xmp2 vbref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
 xmp3 nst en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
 xmp4 vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
-xmp5 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
+xmp5 vbp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamps vbp low, so the swing amplifier starts near its level instead of slewing from vdd
+
+* unit current, vmid across res_high_po
+xmu nux nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=54 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 54 dac fingers, so every source keeps its ratio to the unit over the corners
+xru nux vss vss sky130_fd_pr__res_high_po w=0.35 l=15 $ about 15 kohm, 58 uA at vmid
+xmua1 nua nux nut vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair at the 0.9 V level
+xmua2 nu vmid nut vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xmua1
+xmua3 nut vbref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA tail from the beta multiplier, for slew into the source gates
+xmua4 nua nua vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xmua5 nu nua vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, output drives every source gate
+xmp6 nu en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
+xcu nu vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ dominant pole of the unit loop, the pole at nux lies near 350 MHz
+
+* unit start-up, pulls the source gates down until nux nears vmid
+xmk1 nk en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up of a few microamps, off in power-down
+xmk2 nk nux vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds nk low once nux passes about two thirds of vmid
+xmk3 nu nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few hundred microamps of pull, far beyond the amplifier slew
+xmp7 nk en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
 
 * base current into the bias diode
-xmb0 vbn nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ base of about 32 uA into the diode, code 0 is the fastest corner's need
+xmb0 vbn nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=40 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ forty fingers, with the fine current at vmid code 0 lies below the lowest need
 
 * coarse dac, binary pmos sources steered to vbn or to ground
 xid0 dac0 vss vss vdd vdd dac0_b sky130_fd_sc_hd__inv_1
@@ -32,11 +49,11 @@ xid1 dac1 vss vss vdd vdd dac1_b sky130_fd_sc_hd__inv_1
 xid2 dac2 vss vss vdd vdd dac2_b sky130_fd_sc_hd__inv_1
 xid3 dac3 vss vss vdd vdd dac3_b sky130_fd_sc_hd__inv_1
 xid4 dac4 vss vss vdd vdd dac4_b sky130_fd_sc_hd__inv_1
-xmd0 nd0 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3 m=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ lsb of about 1.5 uA into the diode (6 uA of tail), long for matching
-xmd1 nd1 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3 m=2 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two lsb
-xmd2 nd2 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3 m=4 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ four lsb
-xmd3 nd3 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3 m=8 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ eight lsb
-xmd4 nd4 nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3 m=16 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ sixteen lsb
+xmd0 nd0 nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lsb of about 1.1 uA into the diode (4.3 uA of tail)
+xmd1 nd1 nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two lsb
+xmd2 nd2 nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four lsb
+xmd3 nd3 nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ eight lsb
+xmd4 nd4 nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sixteen lsb
 xmsw0 vbn dac0_b nd0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch to vbn, small to keep nd0 quiet
 xmsw1 vbn dac1_b nd1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch scaled with its source
 xmsw2 vbn dac2_b nd2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ switch scaled with its source
@@ -49,8 +66,8 @@ xmdump3 vss dac3 nd3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=8 ad=0.15 as=0.1
 xmdump4 vss dac4 nd4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ twin of xmsw4
 
 * vctrl transconductor, source degenerated
-xmg1 ng1 vctrl sg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vctrl input, degenerated so the fine range stays near linear
-xrg sg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 26 kohm, sets roughly plus or minus 3 lsb over vmid plus or minus 0.3 V
+xmg1 ng1 vctrl sg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vctrl input, degenerated so the fine range stays near linear
+xrg sg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ about 26 kohm, sets roughly plus or minus 3 lsb over vmid plus or minus 0.3 V
 xmg5 ng1 ng1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the fine current
 xmg6 vbn ng1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unity copy into the bias diode
 
