@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
 # unrolled, because alter takes a source's name literally; search vectors live in the const plot
+# A failed meas keeps the value it had, so each trial starts both crossings at -1 and stops on one left there.
 proc search_control {supply} {
     set lines {.control setplot\ const "let code = 0"}
     foreach bit {4 3 2 1 0} {
@@ -16,9 +17,14 @@ proc search_control {supply} {
         }
         lappend lines "save v(ref_p) v(ref_n) v(lt7) v(lt15)"
         lappend lines "tran 0.1n 40n 0 50p"
+        lappend lines "let reference = -1"
+        lappend lines "let tap = -1"
         lappend lines "meas tran reference when v(ref_p)=v(ref_n) rise=3 from=24n"
         lappend lines "let window = reference - 2e-9"
         lappend lines "meas tran tap when v(lt7)=v(lt15) rise=1 from=\$&window"
+        lappend lines "if reference < 0 or tap < 0"
+        lappend lines "echo \"Error: trial \$&trial found no crossing\""
+        lappend lines "end"
         lappend lines "let lag = tap - reference"
         lappend lines "echo \"trial \$&trial lag \$&lag\""
         lappend lines "if lag > 0"

@@ -11,7 +11,7 @@
 .param vtop={min(1.2, 1.2-(1.8-vdd)*10/9)}
 
 vsupply vdd 0 {vdd}
-vcentre vmid 0 {vdd/2}
+vcentre vmid 0 dc {vdd/2} ac 0
 
 * bias references, one each so that no injection reaches another pump
 .subckt reference vbref vdd vss
@@ -172,5 +172,20 @@ while k <= 6
   let k = k + 1
 end
 print pump_pm_deg pump_ugf_mhz
+
+* unit current loop, driven from vmid
+* With the loop as a follower from vmid to nux, its gain is H/(1-H) for the closed-loop transfer H.
+alter vinject ac=0
+alter vcentre ac=1
+ac dec 20 1k 10g
+let unit_closed = v(xbias.nux)/v(vmid)
+let unit_loop = unit_closed/(1-unit_closed)
+let unit_db = db(unit_loop)
+let unit_phase = 180/pi*cph(unit_loop)
+meas ac unit_ugf when unit_db=0 fall=1
+meas ac unit_phase_ugf find unit_phase at=unit_ugf
+let unit_pm_deg = 180+unit_phase_ugf
+let unit_ugf_mhz = unit_ugf/1e6
+print unit_pm_deg unit_ugf_mhz
 .endc
 .end

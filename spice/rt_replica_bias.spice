@@ -41,7 +41,7 @@ xmk3 nu nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xmp7 nk en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp, power-down only
 
 * base current into the bias diode
-xmb0 vbn nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=40 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ forty fingers, with the fine current at vmid code 0 lies below the lowest need
+xmb0 vbn nu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=37 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 37 fingers, which centre the searched codes between the corners
 
 * coarse dac, binary pmos sources steered to vbn or to ground
 xid0 dac0 vss vss vdd vdd dac0_b sky130_fd_sc_hd__inv_1
@@ -66,8 +66,8 @@ xmdump3 vss dac3 nd3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=8 ad=0.15 as=0.1
 xmdump4 vss dac4 nd4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=16 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ twin of xmsw4
 
 * vctrl transconductor, source degenerated
-xmg1 ng1 vctrl sg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vctrl input, degenerated so the fine range stays near linear
-xrg sg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ about 26 kohm, sets roughly plus or minus 3 lsb over vmid plus or minus 0.3 V
+xmg1 ng1 vctrl sg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so it still conducts with vctrl at 0.6 V and the range below vmid holds
+xrg sg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ about 31 kohm, sets the fine gain and with it the loop gain of the DLL
 xmg5 ng1 ng1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the fine current
 xmg6 vbn ng1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unity copy into the bias diode
 
