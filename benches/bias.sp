@@ -101,13 +101,14 @@ cloadph15 ph15 0 60f
 
 .control
 let supply = @vdd[dc]
+* the pump is proven from 0.6 V to 1.2 V at 1.8 V and to 1.1 V at 1.71 V
 let top = min(1.2, 1.2-(1.8-supply)*10/9)
 
-* centre of the fine range, and the bias power with the dac at full scale
+* centre of the fine range
+* Values are kept as control variables, because each op starts a plot of its own.
 op
 let centre = v(vmid)
 set centre = "$&centre"
-alter vfine dc = $centre
 
 alter vcode0 dc = 0
 alter vcode1 dc = 0
