@@ -21,20 +21,20 @@ proc ring_measure {name from} {
 proc main {} {
     set supply [::deckrun::environment SIGNOFF_VDD]
 
-    # Trim, kick the ring, then detune the trim by 1 % of the line delay while the ring keeps running,
-    # so both periods are read long after the kick.
+    # Trim, kick the ring and read it long after the kick, then the same with the trim detuned by 1 % of
+    # the line delay. Each run starts from its own operating point, so both see the same start.
     set control [join [list \
         [::deckrun::operating_point_control $supply] \
         "setplot const" \
         "let detuned = trim1 + 20e-12/slope" \
         "alter @vkick\[pulse\] = \[ 0 $supply 2n 100p 100p 4n 1u \]" \
         "save v(ph0) v(ph8) v(ref_p) v(ref_n) v(lt7) v(lt15)" \
-        "stop when time = 72n" \
-        "tran 0.1n 124n 0 20p" \
-        [ring_measure trimmed 36n] \
-        "alter vtrim dc = \$&const.detuned" \
-        "resume" \
-        [ring_measure detuned 84n]] \n]
+        "tran 0.1n 92n 0 20p" \
+        [ring_measure trimmed 56n] \
+        "setplot const" \
+        "alter vtrim dc = \$&detuned" \
+        "tran 0.1n 92n 0 20p" \
+        [ring_measure detuned 56n]] \n]
     set body "[::deckrun::line_circuit lineload]\n.options klu\n.control\n$control\n.endc\n"
     set output [::deckrun::run core [::deckrun::deck "rimtimer core, ring beside the trimmed line" $body]]
     set point [::deckrun::operating_values $output]
