@@ -93,3 +93,47 @@ The jitter bench held the DAC at code 16 with vctrl at vmid, counted the noise o
 ## Whole-circuit runs over the CI budget
 
 A whole-circuit lock run of 716 ns cost 70 to 85 CPU-minutes. Raising the step cap from 50 ps to 100 ps saved only 8 % over the first 300 ns at tt (1323 s against 1434 s with xtrtol at 7), because truncation error sets the step. Device bypass saved 17 % on the line but moved the tap lag by 7 ps, so it is not used. The lock bench now keeps xtrtol at 7, stops at lock and places its hits from there, and the other whole-circuit benches start at the operating point instead of locking.
+
+## DAC unit against the cells' need
+
+The tail current that the line needs for 2 ns is nearly flat over corners (229 to 250 uA at 125 MHz over the nine corners and crossings), while the beta-multiplier unit scaled as 1/(mu R^2), so the searched code ran from 0 to 20. The unit is now vmid held across a res_high_po by a small amplifier, and the remaining spread comes mostly from the res_high_po corners. The searched code on the schematic lies between 7 and 21 at seven of the nine corners and crossings.
+
+## Unit loop rang and slewed
+
+With only the DAC gates on the unit amplifier's output, its phase margin was 1 degree (unity gain at 115 MHz against a 38 MHz pole at a 60 kohm node). A 1.4 pF MIM on the shared gate sets the dominant pole and gives 63 to 70 degrees. The amplifier then slewed 2 pF from vdd, so the tail current took 121 ns at tt and 216 ns at ss_1v71_0c to settle. A pull on the gate, released by a detector on the resistor node, and a vbp clamp to ground in power-down bring start-up to 31 to 50 ns.
+
+## Narrow DAC fingers against a wide mirror
+
+0.42 um DAC fingers against a wide unit device moved the LSB by 26 % against the base between tt and ss at 1.71 V and 85 C. Every source on the unit gate is now built from the same finger, drawn as a separate instance so that mismatch averages.
+
+## Fine range below vmid
+
+The vctrl transconductor nearly cut off at 0.6 V, which left 2.7 coarse steps below vmid at ss_1v71_0c. A wider input device with a longer source resistor gives 3.0 steps or more at every corner and crossing.
+
+## Line delay ceiling at the fast hot corner
+
+On the schematic at ff_1v89_85c, the eight-cell delay at 250 MHz peaks at 1.964 ns and falls again at lower tail current, because the swing collapses, so every search ends at code 0 whatever the DAC does. With res and cap high the curve is flat. Setting the swing reference 0.1 V above vmid gave a monotonic curve and 2.037 ns at code 0 in one trial run. The drawn core's wiring slows the cells enough that the search on the extracted core ends clear of code 0. Not fixed in the cell yet.
+
+## Mirrored cells missing from the layout
+
+Magic's getcell takes no orientation, so the five mirrored reference-end cells were never placed and LVS counted 22 of 27 cells. Each cell is now placed and then flipped in place.
+
+## Cap net shorted to a tap
+
+Routing tracks were assigned before the cap risers were known, so el_n shared a track with lt15 and the two shorted. The risers' positions now enter each net's span before tracks are assigned.
+
+## Notches between via pads
+
+Via3 pads 0.34 um tall on 0.3 um tracks left slivers under 0.3 um between two pads on one track (met3.2). Tracks are now 0.34 um, as wide as the via.
+
+## Kit inverter over the tap rail
+
+The bias row's own substrate-tap rail overlapped the kit tap cell (li.3, diff/tap.3). In the inverter slots the rail is now met1 only.
+
+## Resistor on the straps
+
+A resistor placed by scanning rightwards ran past the bias block into the vbn strap and shorted ndiv to vbn. The search for a free place now runs both ways and stays inside the block.
+
+## Extracted bias starts late
+
+With its wiring the drawn bias settled 10 to 24 ns later than the schematic, mostly from about 100 fF on the mirror gate and 72 fF on vbp. Placing the start-up devices together and putting the start-up node on the lowest track gained only about 2 ns.
