@@ -19,8 +19,9 @@ vcode4 code4 0 0
 vfine fine_source 0 {vdd/2}
 rfine fine_source fine 1k
 xbias enb holdb code0 code1 code2 code3 code4 fine vmid vbref vbn vbp vrep vrep vdd_bias 0 rt_replica_bias
-cwbn vbn 0 60f
-cwbp vbp 0 60f
+* bias rail wiring of the drawn core, as extracted
+cwbn vbn 0 133f
+cwbp vbp 0 72f
 vinp inp 0 {vdd}
 vinn inn 0 {vdd/2}
 vtail tail_ground 0 0

@@ -33,7 +33,7 @@ xsecond out_b vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 .subckt vctrl_load vctrl vmid vdd vss
 xmcentre_n vctrl vss vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcentre_p vctrl vdd vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cgate vctrl vss 20f
+cgate vctrl vss 40f
 .ends vctrl_load
 
 * static up and static down, vctrl swept

@@ -34,7 +34,7 @@ rlow low 0 300
 .subckt vctrl_load vctrl vmid vdd vss
 xmcentre_n vctrl vss vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcentre_p vctrl vdd vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cgate vctrl vss 20f
+cgate vctrl vss 40f
 .ends vctrl_load
 
 * vctrl held at the bottom, middle and top of the range
@@ -84,8 +84,9 @@ vd3 dac3 0 0
 vinject vsense vrep dc 0 ac 1
 xbias en hold dac0 dac1 dac2 dac3 dac4 vctrl vmid vbref vbn vbp vrep vsense vdd 0 rt_replica_bias
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwbn vbn 0 60f
-cwbp vbp 0 60f
+* bias rail wiring of the drawn core, as extracted
+cwbn vbn 0 133f
+cwbp vbp 0 72f
 vinp inp 0 {vdd}
 vinn inn 0 {vdd/2}
 xload0 inp inn op0 on0 vbn vbp vdd vdd 0 rt_delay_cell

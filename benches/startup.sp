@@ -24,8 +24,9 @@ rd4 d4_source dac4 500
 
 xbias en hold dac0 dac1 dac2 dac3 dac4 vctrl vmid vbref vbn vbp vrep vrep vdd 0 rt_replica_bias
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwbn vbn 0 60f
-cwbp vbp 0 60f
+* bias rail wiring of the drawn core, as extracted
+cwbn vbn 0 133f
+cwbp vbp 0 72f
 
 * the 22 delay cells load vbn and vbp, one tail is measured
 vinp inp 0 {vdd}
