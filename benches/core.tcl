@@ -29,11 +29,11 @@ proc main {} {
         "let detuned = trim1 + 20e-12/slope" \
         "alter @vkick\[pulse\] = \[ 0 $supply 2n 100p 100p 4n 1u \]" \
         "save v(ph0) v(ph8) v(ref_p) v(ref_n) v(lt7) v(lt15)" \
-        "tran 0.1n 92n 0 20p" \
+        "tran 0.1n 100n 0 20p" \
         [ring_measure trimmed 56n] \
         "setplot const" \
         "alter vtrim dc = \$&detuned" \
-        "tran 0.1n 92n 0 20p" \
+        "tran 0.1n 100n 0 20p" \
         [ring_measure detuned 56n]] \n]
     set body "[::deckrun::line_circuit lineload]\n.options klu\n.control\n$control\n.endc\n"
     set output [::deckrun::run core [::deckrun::deck "rimtimer core, ring beside the trimmed line" $body]]
