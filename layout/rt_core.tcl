@@ -351,7 +351,9 @@ foreach {inst nets} $cap_nets {
 # replica bias, from this list of rt_replica_bias in placing order, so that
 # each bit's switches sit by its sources and the replica loop stays short.
 # a line is an inverter (name, in, out), a mos (name, type, w, l, m, drain,
-# gate, source) or a resistor (name, l, top, bottom)
+# gate, source), a row of separate single-finger mos (name, count, type, w, l,
+# drain, gate, source), a resistor (name, l, top, bottom) or a mim cap (name,
+# w, l, top, bottom)
 set bias_parts {
     inv xien en en_b
     inv xid0 dac0 dac0_b
@@ -361,20 +363,31 @@ set bias_parts {
     inv xid4 dac4 dac4_b
     mos xmsw0 pfet 0.5 0.15 1 vbn dac0_b nd0
     mos xmdump0 pfet 0.5 0.15 1 vss dac0 nd0
-    mos xmd0 pfet 0.6 3 1 nd0 nr2 vdd
+    fingers xmd0 1 pfet 0.42 2 nd0 nu vdd
     mos xmsw1 pfet 0.5 0.15 2 vbn dac1_b nd1
     mos xmdump1 pfet 0.5 0.15 2 vss dac1 nd1
-    mos xmd1 pfet 0.6 3 2 nd1 nr2 vdd
+    fingers xmd1 2 pfet 0.42 2 nd1 nu vdd
     mos xmsw2 pfet 0.5 0.15 4 vbn dac2_b nd2
     mos xmdump2 pfet 0.5 0.15 4 vss dac2 nd2
-    mos xmd2 pfet 0.6 3 4 nd2 nr2 vdd
+    fingers xmd2 4 pfet 0.42 2 nd2 nu vdd
     mos xmsw3 pfet 0.5 0.15 8 vbn dac3_b nd3
     mos xmdump3 pfet 0.5 0.15 8 vss dac3 nd3
-    mos xmd3 pfet 0.6 3 8 nd3 nr2 vdd
+    fingers xmd3 8 pfet 0.42 2 nd3 nu vdd
     mos xmsw4 pfet 0.5 0.15 16 vbn dac4_b nd4
     mos xmdump4 pfet 0.5 0.15 16 vss dac4 nd4
-    mos xmd4 pfet 0.6 3 16 nd4 nr2 vdd
-    mos xmb0 pfet 3 1 2 vbn nr2 vdd
+    fingers xmd4 16 pfet 0.42 2 nd4 nu vdd
+    fingers xmb0 37 pfet 0.42 2 vbn nu vdd
+    fingers xmu 54 pfet 0.42 2 nux nu vdd
+    mos xmp6 pfet 0.42 0.15 1 nu en vdd
+    mos xmk3 nfet 1 0.5 1 nu nk vss
+    mos xmua5 pfet 2 1 1 nu nua vdd
+    mos xmua4 pfet 2 1 1 nua nua vdd
+    mos xmua2 nfet 4 0.5 1 nu vmid nut
+    mos xmua1 nfet 4 0.5 1 nua nux nut
+    mos xmua3 nfet 4 1 1 nut vbref vss
+    mos xmk2 nfet 1 0.5 1 nk nux vss
+    mos xmk1 pfet 0.42 4 1 nk en_b vdd
+    mos xmp7 nfet 0.42 0.15 1 nk en_b vss
     mos xmr3 pfet 4 1 1 nr2 nr2 vdd
     mos xmr4 pfet 4 1 1 vbref nr2 vdd
     mos xmp1 pfet 0.42 0.15 1 nr2 en vdd
@@ -385,7 +398,7 @@ set bias_parts {
     mos xmr1 nfet 2 1 1 vbref vbref vss
     mos xmr2 nfet 8 1 1 nr2 vbref rs
     mos xmp2 nfet 0.42 0.15 1 vbref en_b vss
-    mos xmg1 nfet 2 0.5 1 ng1 vctrl sg1
+    mos xmg1 nfet 8 0.5 1 ng1 vctrl sg1
     mos xmg5 pfet 2 1 1 ng1 ng1 vdd
     mos xmg6 pfet 2 1 1 vbn ng1 vdd
     mos xmn nfet 2 0.5 1 vbn vbn vss
@@ -401,11 +414,13 @@ set bias_parts {
     mos xma3 nfet 2 1 1 nat vbref vss
     mos xma4 pfet 4 0.5 1 na1 na1 vdd
     mos xma5 pfet 4 0.5 1 vbp na1 vdd
-    mos xmp5 pfet 0.42 0.15 1 vbp en vdd
+    mos xmp5 nfet 0.42 0.15 1 vbp en_b vss
     res xrs 5 rs vss
-    res xrg 30 sg1 vss
+    res xru 15 nux vss
+    res xrg 33 sg1 vss
     res xrv1 40 ndiv vmid
     res xrv2 40 vmid vss
+    mim xcu 26 26 nu vdd
 }
 
 proc bias_pin {net x y {via via3}} {
@@ -531,6 +546,7 @@ set bias_x0 -12.0
 set bias_y 4.0
 set bias_channel_tracks 27
 set resistors {}
+set mims {}
 set x 0.0
 foreach part [split [string trim $bias_parts] \n] {
     set part [string trim $part]
@@ -545,8 +561,17 @@ foreach part [split [string trim $bias_parts] \n] {
                 lappend slots [list $type {*}$slot $l [list $drain $gate $source]]
             }
         }
+        fingers {
+            lassign $part kind name count type w l drain gate source
+            for {set i 0} {$i < $count} {incr i} {
+                lappend slots [list $type $w 1 $l [list $drain $gate $source]]
+            }
+        }
         res {
             lappend resistors [lrange $part 1 end]
+        }
+        mim {
+            lappend mims [lrange $part 1 end]
         }
     }
 }
@@ -569,6 +594,26 @@ foreach inverter $inverters {
 foreach slot $slots {
     lassign $slot type w nf l nets
     set x [bias_mos $type $w $l $nf $nets $x $bias_y]
+}
+
+# mim caps left of the row, below the channel so that their bottom plates clear
+# its m3 tracks, each plate rising on m4
+set cap_right [expr {$bias_left - 3.0}]
+foreach mim $mims {
+    lassign $mim name w l top bottom
+    set cell [string map {. p} "rt_mim_w${w}_l${l}"]
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        device $cell cap_mim_m3_1 [list w $w l $l]
+        load rt_core
+    }
+    set half_x [expr {$w / 2.0 + 0.93}]
+    set half_y [expr {$l / 2.0 + 0.2}]
+    set cx [expr {$cap_right - $half_x}]
+    set cy [expr {$bias_y + 7.0 - $half_y}]
+    place $cell $cx $cy
+    bias_pin $top $cx [expr {$cy + $l / 2.0 - 1.0}]
+    bias_pin $bottom [expr {$cx + $half_x - 0.26}] [expr {$cy + $l / 2.0 - 0.5}]
+    set cap_right [expr {$cx - $half_x - 2.0}]
 }
 
 # resistors stand above the channel, and their risers fall between the
@@ -597,7 +642,8 @@ foreach resistor $resistors {
     set start [tcl::mathfunc::min {*}[lmap pin $pins($top) {lindex $pin 0}]]
     for {set step 0} {1} {incr step} {
         set res_x [expr {$start + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
-        if {$res_x < $bias_left + 1.0 || $res_x > $bias_x0 - 2.0} continue
+        if {$step > 40000} { error "no place for $name" }
+        if {$res_x < $cap_right + 1.0 || $res_x > $bias_x0 - 2.0} continue
         if {![clear_of_row $res_x] || ![clear_of_row [expr {$res_x + 0.8}]]} continue
         if {[lsearch -exact [lmap other $placed {expr {abs($other - $res_x) < 2.0}}] 1] < 0} break
     }
