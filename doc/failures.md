@@ -137,3 +137,7 @@ A resistor placed by scanning rightwards ran past the bias block into the vbn st
 ## Extracted bias starts late
 
 With its wiring the drawn bias settled 10 to 24 ns later than the schematic, mostly from about 100 fF on the mirror gate and 72 fF on vbp. Placing the start-up devices together and putting the start-up node on the lowest track gained only about 2 ns.
+
+## Layout build hung
+
+With the bias sources drawn as single-finger slots, the device row was left with no gap wide enough for a resistor's pair of risers, and the placement search never ran out of steps, so Magic spun instead of stopping. Resistors may now also stand above the MIM cap, left of the row where nothing else rises, and the search stops with an error after a fixed number of steps.
