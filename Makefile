@@ -5,8 +5,10 @@ MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 4194304)}' /proc/meminfo
 JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) )) | awk '{print ($$1 < 1) ? 1 : $$1}')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl unit sim test lock clean
+.PHONY: all rtl unit sim test lock layout layout-plot crossings clean
 
 all: rtl
 
@@ -15,6 +17,19 @@ rtl: build/rtl/rt_startup.vvp
 build/rtl/rt_startup.vvp: rtl/rt_startup.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+layout: build/layout/rt_core.gds
+
+# magic keeps its exit status at zero after a script error, so the GDS is checked
+build/layout/rt_core.gds: layout/rt_core.tcl spice/rt_core.spice
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rt_core.tcl < /dev/null > build/layout.log 2>&1
+	test -s $@
+
+layout-plot: build/layout/rt_core.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/rt_core_plot.py $< doc/plots/rt_core.png
 
 unit:
 	tclsh tests/all.tcl
@@ -26,11 +41,19 @@ sim: rtl
 	$(SIGNOFF) sim signoff/rimtimer.toml lock --corner $(CORNER)
 	$(SIGNOFF) sim signoff/rimtimer.toml transfer --corner $(CORNER)
 
-test: rtl unit
-	@for config in $(CONFIGS); do \
+# every configuration runs, and any failure fails the target
+test: rtl unit layout
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+# block benches and searching benches once at the crossings, outside sign-off
+CROSSING_BENCHES := stability startup pfd converter pump slice bias linearity
+
+crossings: rtl
+	tclsh scripts/crossings.tcl crossings/rimtimer_crossings.toml build/crossings $(JOBS) $(CROSSING_BENCHES)
+	tclsh scripts/crossings_report.tcl build/crossings > doc/crossings.md
 
 clean:
 	rm -rf build

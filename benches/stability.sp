@@ -11,7 +11,7 @@
 .param vtop={min(1.2, 1.2-(1.8-vdd)*10/9)}
 
 vsupply vdd 0 {vdd}
-vcentre vmid 0 {vdd/2}
+vcentre vmid 0 dc {vdd/2} ac 0
 
 * bias references, one each so that no injection reaches another pump
 .subckt reference vbref vdd vss
@@ -34,7 +34,7 @@ rlow low 0 300
 .subckt vctrl_load vctrl vmid vdd vss
 xmcentre_n vctrl vss vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcentre_p vctrl vdd vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cgate vctrl vss 20f
+cgate vctrl vss 40f
 .ends vctrl_load
 
 * vctrl held at the bottom, middle and top of the range
@@ -84,8 +84,9 @@ vd3 dac3 0 0
 vinject vsense vrep dc 0 ac 1
 xbias en hold dac0 dac1 dac2 dac3 dac4 vctrl vmid vbref vbn vbp vrep vsense vdd 0 rt_replica_bias
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwbn vbn 0 60f
-cwbp vbp 0 60f
+* bias rail wiring of the drawn core, as extracted
+cwbn vbn 0 133f
+cwbp vbp 0 72f
 vinp inp 0 {vdd}
 vinn inn 0 {vdd/2}
 xload0 inp inn op0 on0 vbn vbp vdd vdd 0 rt_delay_cell
@@ -172,5 +173,20 @@ while k <= 6
   let k = k + 1
 end
 print pump_pm_deg pump_ugf_mhz
+
+* unit current loop, driven from vmid
+* With the loop as a follower from vmid to nux, its gain is H/(1-H) for the closed-loop transfer H.
+alter vinject ac=0
+alter vcentre ac=1
+ac dec 20 1k 10g
+let unit_closed = v(xbias.nux)/v(vmid)
+let unit_loop = unit_closed/(1-unit_closed)
+let unit_db = db(unit_loop)
+let unit_phase = 180/pi*cph(unit_loop)
+meas ac unit_ugf when unit_db=0 fall=1
+meas ac unit_phase_ugf find unit_phase at=unit_ugf
+let unit_pm_deg = 180+unit_phase_ugf
+let unit_ugf_mhz = unit_ugf/1e6
+print unit_pm_deg unit_ugf_mhz
 .endc
 .end
