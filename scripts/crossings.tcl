@@ -30,7 +30,7 @@ proc main {config folder jobs benches} {
             lassign [lindex $queue 0] bench corner
             set queue [lrange $queue 1 end]
             set log [file join $folder $bench.$corner.txt]
-            set pid [exec sh -c "signoff sim $config $bench --corner $corner > $log 2>&1; echo \$? > $log.status" &]
+            set pid [exec sh -c "signoff sim $config $bench --corner $corner --samples 0 > $log 2>&1; echo \$? > $log.status" &]
             lappend running $pid
         }
         after 2000

@@ -141,3 +141,19 @@ With its wiring the drawn bias settled 10 to 24 ns later than the schematic, mos
 ## Layout build hung
 
 With the bias sources drawn as single-finger slots, the device row was left with no gap wide enough for a resistor's pair of risers, and the placement search never ran out of steps, so Magic spun instead of stopping. Resistors may now also stand above the MIM cap, left of the row where nothing else rises, and the search stops with an error after a fixed number of steps.
+
+## Hits stole ring phase
+
+The complementary dummy stages balanced the node capacitance but not the timing of the channel charge. The evaluating input device formed its channel late at a low node voltage while the resetting one released its channel early, so each hit edge left a node-dependent charge on the node for about 200 ps (1.5 fF ns per node in a charge probe at tt), and a 1 ns hit cost about 27 ps of ring phase. The node now drives only one half of a continuously biased, cascoded preamplifier shared by slices j and j + 32, and the latch, without dummies, sits on the preamplifier outputs (0.01 to 0.06 fF ns).
+
+## Preamplifier Miller capacitance followed hit
+
+Without a cascode, the latch inputs on the preamplifier outputs changed its gain with hit, so each node lost about 0.3 fF while hit was high and the ring ran 0.15 % fast under a 125 MHz hit train at tt. A cascode with its gate at vdd holds the input drains still, and the change is now -0.045 %.
+
+## Preamplifier lightened the taps
+
+The preamplifier's input gate follows the node through its source, so the taps lost about a fifth of their load and the line at code 16 ran 400 ps fast. A gate capacitor of 0.76 by 0.85 um on each node restores the former load to within half a code at tt.
+
+## Phase-loss bench saw the loop start
+
+With the PFD enabled from the start, false compares while the line filled dropped vctrl by 50 mV, and the drifting period read as -71 to +28 ps of loss. The PFD is now enabled 1 ns after the second reference crossing, and the loss is taken across the hit from the periods before and after it, which cancels a steady drift.
