@@ -37,8 +37,8 @@ The architecture was reviewed before design work by reviewers who had no part in
      - lock bench at every corner and the transfer bench's power window.
    * - The StrongARM input pair gains capacitance while it evaluates, so the ring slows during every hit while static line dummies do not.
      - serious
-     - Every latch input carries a complementary dummy stage clocked by inverted hit, so each node's load stays the same with hit high or low. The line carries the same network and dummies.
-     - ring_freq_mhz in the lock bench, measured over its hits, and the isolated-hit case below.
+     - First complementary dummy stages clocked by inverted hit, which held the static load but not the charge timing. Now every node drives a continuously biased, cascoded preamplifier and the latch sits behind it. The line carries the same network and preamplifiers.
+     - ring_freq_mhz in the lock bench, measured over its hits, and the hitphase and hittrain benches.
    * - A rail-driven reference edge against a ring-like tap edge turns a 5 to 10 mV converter threshold into 3 to 6 ps of skew.
      - serious
      - Both clocks pass a shaper and a pre-cell, and both converters have a high-gain differential first stage.
@@ -73,8 +73,8 @@ The architecture was reviewed before design work by reviewers who had no part in
      - replica stability and the lock bench at every corner.
    * - Each hit slows the ring while it is high, and that lost phase misreads the next hit of another lane, while code rows that read against the ring's own phase still pass.
      - serious
-     - Complementary dummy stages keep the node load constant through the hit.
-     - hit_load row of the slice bench (node capacitance with hit high against hit low). The code difference of two isolated hits is not measured yet and stands in signoff/pending.
+     - Every node drives a continuously biased, cascoded preamplifier, so hit moves no gate channel charge on the ring.
+     - hit_load row of the slice bench, and the phase lost per isolated hit (hitphase) at every corner.
    * - Whole-circuit runs at a 20 ps step cap advance about 6 CPU-s per ns, so the lock bench alone takes over an hour a corner.
      - serious
      - Whole-circuit runs use a 50 ps cap, which ran 1.65 times faster with the ring period within 0.15 % of the 20 ps run. Block benches and node crossings keep 20 ps.
