@@ -23,24 +23,29 @@ proc main {config folder jobs benches} {
         }
     }
 
-    # one signoff sim a job, at most jobs at once
+    # One signoff sim a job, at most jobs at once. A job has ended once its status file exists,
+    # because a finished background child stays in /proc until Tcl reaps it.
     set running {}
     while {[llength $queue] > 0 || [llength $running] > 0} {
-        while {[llength $running] < $jobs && [llength $queue] > 0} {
-            lassign [lindex $queue 0] bench corner
-            set queue [lrange $queue 1 end]
+        # two runs of one bench would share its sim folder, so a bench waits for its own last run
+        set busy [lmap log $running {lindex [split [file tail $log] .] 0}]
+        set index 0
+        foreach entry $queue {
+            if {[llength $running] >= $jobs} break
+            lassign $entry bench corner
+            if {$bench in $busy} {
+                incr index
+                continue
+            }
+            set queue [lreplace $queue $index $index]
             set log [file join $folder $bench.$corner.txt]
-            set pid [exec sh -c "signoff sim $config $bench --corner $corner --samples 0 > $log 2>&1; echo \$? > $log.status" &]
-            lappend running $pid
+            file delete $log.status
+            exec sh -c "signoff sim $config $bench --corner $corner --samples 0 > $log 2>&1; echo \$? > $log.status" &
+            lappend running $log
+            lappend busy $bench
         }
         after 2000
-        set still {}
-        foreach pid $running {
-            if {[file exists /proc/$pid]} {
-                lappend still $pid
-            }
-        }
-        set running $still
+        set running [lmap log $running {expr {[file exists $log.status] ? [continue] : $log}}]
     }
 }
 
