@@ -157,3 +157,11 @@ The preamplifier's input gate follows the node through its source, so the taps l
 ## Phase-loss bench saw the loop start
 
 With the PFD enabled from the start, false compares while the line filled dropped vctrl by 50 mV, and the drifting period read as -71 to +28 ps of loss. The PFD is now enabled 1 ns after the second reference crossing, and the loss is taken across the hit from the periods before and after it, which cancels a steady drift.
+
+## Start-up search ends high in the whole circuit
+
+In the whole circuit from power-down, the start-up logic's search ends 5 to 6 codes above the line search of the command benches on the same extracted core (31 against 25 at tt, 30 against 24 at ss_1v71_0c, 22 against 17 at ff_1v89_85c). The tap lag read during the search shows the line about 180 ps slower at tt than the line-only bench does at the same code, while a line-only run from power-down at code 25 settles within 75 ns of en. At ss_1v71_0c the loop then holds vctrl at 0.859 V with tap 8 39 ps early, so phase_error misses there. The cause is not found yet. It stands in signoff/pending.
+
+## One code missing in the transfer run
+
+With the preamplified slices on the extracted core the ring's own phase reached all 64 codes under the 100 hits, but code 48 was never produced, and the worst code error was 0.59 LSB. The nominal intervals lie between 51 and 76 ps, so a bin narrower than the hit spacing plus the code error can be skipped. Not mended yet.
