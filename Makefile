@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
-# one job a core, and no more than one for every 4 GB, because a whole-circuit run holds about 3 GB
+# one job a core, and no more than one for every 3.5 GB, because a whole-circuit run holds about 3 GB
 CORES := $(shell nproc)
-MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 4194304)}' /proc/meminfo)
+MEMORY_JOBS := $(shell awk '/MemTotal/ {print int($$2 / 3670016)}' /proc/meminfo)
 JOBS ?= $(shell echo $$(( $(CORES) < $(MEMORY_JOBS) ? $(CORES) : $(MEMORY_JOBS) )) | awk '{print ($$1 < 1) ? 1 : $$1}')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27c
@@ -41,12 +41,25 @@ sim: rtl
 	$(SIGNOFF) sim signoff/rimtimer.toml lock --corner $(CORNER)
 	$(SIGNOFF) sim signoff/rimtimer.toml transfer --corner $(CORNER)
 
-# every configuration runs, and any failure fails the target
+# The first configuration runs with the full job count and the others beside it with two jobs each,
+# because the core's own benches are short and would otherwise add their time to the end of the run.
+# Every configuration runs, and any failure fails the target.
+SIDE_JOBS ?= 2
+
 test: rtl unit layout
-	@status=0; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(wordlist 2,99,$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j $(SIDE_JOBS) > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(firstword $(CONFIGS))"; \
+	$(SIGNOFF) run $(firstword $(CONFIGS)) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(wordlist 2,99,$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/$$name.signoff.log; \
+	done; \
+	exit $$status
 
 # block benches and searching benches once at the crossings, outside sign-off
 CROSSING_BENCHES := stability startup pfd converter pump slice bias linearity
