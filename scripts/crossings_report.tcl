@@ -14,11 +14,12 @@ proc main {folder} {
     }
     puts "# Crossings"
     puts ""
-    puts "Each block's shortest bench and the searching benches were run once at the crossings of process, supply,"
-    puts "temperature and passives that the specification's ranges allow, outside the sign-off corners. The runs are"
-    puts "schematic runs of `make crossings` (crossings/rimtimer_crossings.toml). This file is written by"
-    puts "scripts/crossings_report.tcl from the output of that run, and every figure and row verdict it printed is"
-    puts "kept, failures too."
+    puts "Each block's shortest bench and the searching linearity bench were run once by `make crossings` at the"
+    puts "crossings of process, supply, temperature and passives that the specification's ranges allow, outside the"
+    puts "sign-off corners (crossings/rimtimer_crossings.toml). The block benches simulate schematics, and the"
+    puts "linearity bench simulates the drawn core as extracted. This file is written by scripts/crossings_report.tcl"
+    puts "from the output of that run, and every figure and row verdict it printed is kept, failures too. An exit of 1"
+    puts "marks a run in which a row missed or a figure was not measured."
     set current ""
     foreach path $runs {
         set name [file rootname [file tail $path]]

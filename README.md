@@ -96,7 +96,7 @@ The core's own configuration (signoff/rimtimer_core.toml, extracted core alone, 
 
 Two locked rows miss and stand in signoff/pending with their figures. The static phase error at ss_1v71_0c is -38.8 ps: the start-up search ends at code 30 there, 6 codes above the line search of the command benches, and the loop then holds tap 8 39 ps early. The transfer run at tt stimulated all 64 codes through the ring's own phase, but code 48 never appeared. The DNL, model agreement and logic bench rows wait for the real-number model. The ring jitter estimate meets its stretch goal at every corner.
 
-The hit rows show the preamplified slice at work: an isolated 1 ns hit moves the ring's phase by at most 5.1 ps, and a 125 MHz hit train changes the ring period by at most 0.197 % (at ff_1v89_85c, against the 0.2 % row). The searched code lies between 17 and 25 at the three corners on the extracted core. The crossing runs outside sign-off (doc/crossings.md) record two misses, the converter skew at ff, 1.71 V and 85 C (1.77 ps) and the searched code at ss, 1.71 V and 85 C (31), and both are listed.
+The hit rows show the preamplified slice at work: an isolated 1 ns hit moves the ring's phase by at most 5.1 ps, and a 125 MHz hit train changes the ring period by at most 0.197 % (at ff_1v89_85c, against the 0.2 % row). The searched code lies between 17 and 25 at the three corners on the extracted core. The crossing runs outside sign-off (doc/crossings.md) record the misses there: the converter skew at ff, 1.71 V and 85 C (1.77 ps), and the searched code of 31 at ss, 1.71 V and 85 C and at ff, 1.89 V and 85 C with res and cap high, so the DAC needs recentring for the drawn core. Both are listed.
 
 The drawn core passes DRC in Magic and in the kit's KLayout deck, and LVS matches 417 devices and 50 ports. Its area is 97,100 um², most of it the bias row, where every DAC source is a separate finger with its own well tap.
 

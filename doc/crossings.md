@@ -1,10 +1,11 @@
 # Crossings
 
-Each block's shortest bench and the searching benches were run once at the crossings of process, supply,
-temperature and passives that the specification's ranges allow, outside the sign-off corners. The runs are
-schematic runs of `make crossings` (crossings/rimtimer_crossings.toml). This file is written by
-scripts/crossings_report.tcl from the output of that run, and every figure and row verdict it printed is
-kept, failures too.
+Each block's shortest bench and the searching linearity bench were run once by `make crossings` at the
+crossings of process, supply, temperature and passives that the specification's ranges allow, outside the
+sign-off corners (crossings/rimtimer_crossings.toml). The block benches simulate schematics, and the
+linearity bench simulates the drawn core as extracted. This file is written by scripts/crossings_report.tcl
+from the output of that run, and every figure and row verdict it printed is kept, failures too. An exit of 1
+marks a run in which a row missed or a figure was not measured.
 
 ## bias
 
