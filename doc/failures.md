@@ -165,3 +165,15 @@ In the whole circuit from power-down, the start-up logic's search ends 5 to 6 co
 ## One code missing in the transfer run
 
 With the preamplified slices on the extracted core the ring's own phase reached all 64 codes under the 100 hits, but code 48 was never produced, and the worst code error was 0.59 LSB. The nominal intervals lie between 51 and 76 ps, so a bin narrower than the hit spacing plus the code error can be skipped. Not mended yet.
+
+## Runs killed for memory
+
+Three whole-circuit lock runs were stopped by the kernel when more than seven runs of 2.5 to 2.9 GB each ran at once on a 24 GB machine, and `signoff sim` of the linearity bench at tt starts its ten mismatch samples at once. The job count now allows one job for every 3.5 GB, and single-corner checks during design take `--samples 0`.
+
+## Detune inside one transient
+
+The core bench first changed the trim source with alter during a paused transient and resumed, but the line's lag moved by -4.4 ps instead of the +20 ps that the trim slope predicts, and the ring barely moved. The cause was not found, because the same alter works in a small deck. The bench now runs the trimmed and the detuned ring as two transients, each from its own operating point, and reads both 56 ns after the kick.
+
+## Crossing runner waited for ever
+
+The crossing runner counted a job as running while its process id existed in /proc, but a finished background child stays there until Tcl reaps it, so the runner stopped after its first two jobs. A job now ends when its status file appears, and a bench never runs at two corners at once, because both runs would share its sim folder.
