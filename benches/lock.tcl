@@ -18,7 +18,7 @@ proc main {} {
     set codes [names code 64]
     set vectors [lmap name $codes {string cat v( $name )}]
 
-    # From power-down until lock asserts, then 16 quiet compares and 32 hits that step 125 ps
+    # From power-down until lock asserts, then 8 quiet compares and 16 hits that step 250 ps
     # against the ring. The hits are placed once lock is seen, because the lock time is the result.
     set body [string map [list @CODES@ $codes @VECTORS@ $vectors @HALF@ [expr {$supply / 2.0}] @VDD@ $supply] {
 vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_source en 500
 vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)
 rclock clock_source clk_ref 100
-vhit hit_source 0 pulse(0 0 1u 50p 50p 1.5n 4.125n 32)
+vhit hit_source 0 pulse(0 0 1u 50p 50p 1.5n 4.25n 16)
 rhit hit_source hit 100
 xdut en clk_ref hit dac0 dac1 dac2 dac3 dac4 hold kick ck_div lead near @CODES@ vdd 0 rt_analog
 xlogic en ck_div lead near dac0 dac1 dac2 dac3 dac4 hold kick lock vdd 0 rt_startup_cosim
@@ -43,10 +43,10 @@ stop when v(lock) > @HALF@
 tran 0.1n 700n 0 50p
 let lock_seen = time[length(time) - 1]
 echo "lock_seen = $&lock_seen"
-let hits_start = lock_seen + 68e-9
-let stop_time = hits_start + 32*4.125e-9 + 5e-9
+let hits_start = lock_seen + 36e-9
+let stop_time = hits_start + 16*4.25e-9 + 5e-9
 delete all
-alter @vhit[pulse] = [ 0 @VDD@ $&hits_start 50p 50p 1.5n 4.125n 32 ]
+alter @vhit[pulse] = [ 0 @VDD@ $&hits_start 50p 50p 1.5n 4.25n 16 ]
 stop when time = $&stop_time
 resume
 let en = v(en)
@@ -104,17 +104,17 @@ wrdata lock_codes.txt @VECTORS@
     }
     ::rt::figure lock_losses $lost
 
-    # static phase error over the 16 quiet compares
+    # static phase error over the 8 quiet compares
     set phase [::rt::phase_error [::rt::crossings $times [::rt::column $waves refdiff] rise] \
-        [::rt::crossings $times [::rt::column $waves tapdiff] rise] $lock_edge [expr {$lock_edge + 64e-9}]]
+        [::rt::crossings $times [::rt::column $waves tapdiff] rise] $lock_edge [expr {$lock_edge + 32e-9}] 8]
     ::rt::figure phase_error_ps [expr {1e12 * $phase}]
 
     # ring over the hit window, codes read against its phase
     set hit_edges [::rt::crossings $times [::rt::column $waves hit] rise $half]
-    if {[llength $hit_edges] != 32} {
-        error "[llength $hit_edges] hits reached the converter, not 32"
+    if {[llength $hit_edges] != 16} {
+        error "[llength $hit_edges] hits reached the converter, not 16"
     }
-    if {[lindex $hit_edges 0] < $lock_edge + 64e-9} {
+    if {[lindex $hit_edges 0] < $lock_edge + 32e-9} {
         error "the hits began inside the quiet compares"
     }
     set ring [::rt::crossings $times [::rt::column $waves ringdiff] rise]

@@ -4,9 +4,9 @@
 * reference converter gain stages
 xref_in1p ref_stage1_n ref_p ref_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 fF on the cell
 xref_in1n ref_stage1_p ref_n ref_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 fF on the cell
-xref_tail1 ref_tail1 vbref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, three vbref units
-xref_load1n vdd ref_stage1_n vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 6 kohm, 0.36 V swing
-xref_load1p vdd ref_stage1_p vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 6 kohm, 0.36 V swing
+xref_tail1 ref_tail1 vbref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, four vbref units, a faster first stage for less edge-rate skew
+xref_load1n vdd ref_stage1_n vss sky130_fd_pr__res_high_po w=0.35 l=5.25 $ 4.5 kohm, 0.36 V swing
+xref_load1p vdd ref_stage1_p vss sky130_fd_pr__res_high_po w=0.35 l=5.25 $ 4.5 kohm, 0.36 V swing
 xref_in2p ref_stage2_n ref_stage1_p ref_tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain near 3 at 60 uA
 xref_in2n ref_stage2_p ref_stage1_n ref_tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain near 3 at 60 uA
 xref_tail2 ref_tail2 vbref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, three vbref units
@@ -44,9 +44,9 @@ xref_gaten2 ref_gate en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * tap converter gain stages
 xtap_in1p tap_stage1_n tap_p tap_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 fF on the cell
 xtap_in1n tap_stage1_p tap_n tap_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 fF on the cell
-xtap_tail1 tap_tail1 vbref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, three vbref units
-xtap_load1n vdd tap_stage1_n vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 6 kohm, 0.36 V swing
-xtap_load1p vdd tap_stage1_p vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 6 kohm, 0.36 V swing
+xtap_tail1 tap_tail1 vbref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, four vbref units, a faster first stage for less edge-rate skew
+xtap_load1n vdd tap_stage1_n vss sky130_fd_pr__res_high_po w=0.35 l=5.25 $ 4.5 kohm, 0.36 V swing
+xtap_load1p vdd tap_stage1_p vss sky130_fd_pr__res_high_po w=0.35 l=5.25 $ 4.5 kohm, 0.36 V swing
 xtap_in2p tap_stage2_n tap_stage1_p tap_tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain near 3 at 60 uA
 xtap_in2n tap_stage2_p tap_stage1_n tap_tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain near 3 at 60 uA
 xtap_tail2 tap_tail2 vbref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA, three vbref units

@@ -160,7 +160,7 @@ With the PFD enabled from the start, false compares while the line filled droppe
 
 ## Start-up search ends high in the whole circuit
 
-In the whole circuit from power-down, the start-up logic's search ends 5 to 6 codes above the line search of the command benches on the same extracted core (31 against 25 at tt, 30 against 24 at ss_1v71_0c, 22 against 17 at ff_1v89_85c). The tap lag read during the search shows the line about 180 ps slower at tt than the line-only bench does at the same code, while a line-only run from power-down at code 25 settles within 75 ns of en. At ss_1v71_0c the loop then holds vctrl at 0.859 V with tap 8 39 ps early, so phase_error misses there. The cause is not found yet. It stands in signoff/pending.
+In the whole circuit from power-down, the start-up logic's search ended 5 to 6 codes above the line search of the command benches on the same extracted core (31 against 25 at tt, 30 against 24 at ss_1v71_0c, 22 against 17 at ff_1v89_85c). rt_analog still carried an 8 fF route estimate on every phase and tap, while rt_slice_array and rt_line_load already carry the same estimate at their inputs, so the whole circuit's line and ring saw 16 fF of route where every other bench saw 8 fF, and the line ran about 180 ps slow at tt. The copy in rt_analog is removed, and the search at ss_1v71_0c now ends at code 25 against 24 in the line-only search.
 
 ## One code missing in the transfer run
 
@@ -177,3 +177,7 @@ The core bench first changed the trim source with alter during a paused transien
 ## Crossing runner waited for ever
 
 The crossing runner counted a job as running while its process id existed in /proc, but a finished background child stays there until Tcl reaps it, so the runner stopped after its first two jobs. A job now ends when its status file appears, and a bench never runs at two corners at once, because both runs would share its sim folder.
+
+## Converter skew at fast, hot and low supply
+
+At ff, 1.71 V and 85 C the PFD's converter delayed a ring-like edge 1.77 ps more than a sharp one, against 1.5 ps, because its first stage (60 uA into 6 kohm) limits slowly on a slow edge. The first stage now takes 80 uA into 4.5 kohm with the same swing, and the skew there reads 1.15 ps (0.16, 0.17 and 0.32 ps at tt_1v80_27c, ss_1v71_0c and ff_1v89_85c).
