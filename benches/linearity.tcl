@@ -14,8 +14,9 @@ set ramp_peak 0.07
 set ramp_spread 2.0
 
 # The ring carries a second rt_line_load, which is the slice array's interpolator and latch inputs
-# without the flip-flops and hit tree. The line settles exactly as it did at the end of the trim, so
-# the ring runs at the trimmed control voltage.
+# without the flip-flops and hit tree. The line is set exactly as at the end of the trim, whose deck
+# places the same devices first and so draws the same mismatch for them. The lag of tap 8 is read
+# again in this run to show that.
 proc crossing_run {supply point} {
     set code [dict get $point code]
     set control [list "alter vhold dc = 0" "alter rtrim 1k" "alter vtrim dc = [dict get $point vctrl]"]
@@ -33,13 +34,19 @@ proc crossing_run {supply point} {
         "alter @vkick\[pulse\] = \[ 0 $supply 2n 100p 100p 4n 1u \]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "save [join $pairs]" \
+        "save v(ref_p) v(ref_n) v(lt7) v(lt15) [join $pairs]" \
         "tran 0.1n 39n 0 20p" \
+        "meas tran reference when v(ref_p)=v(ref_n) rise=1 from=30n" \
+        "let window = reference - 2e-9" \
+        "meas tran tap when v(lt7)=v(lt15) rise=1 from=\$&window" \
+        "let lag = tap - reference" \
+        {echo "crossing_lag = $&lag"} \
         {*}$differences \
         "wrdata linearity_nodes.txt $names"
     set body "[::deckrun::line_circuit lineload]\n.options klu\n.control\n[join $control \n]\n.endc\n"
-    ::deckrun::run linearity [::deckrun::deck "rimtimer linearity, node crossings at the trimmed line" $body]
-    return [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] linearity_nodes.txt]]
+    set output [::deckrun::run linearity [::deckrun::deck "rimtimer linearity, node crossings at the trimmed line" $body]]
+    return [list [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] linearity_nodes.txt]] \
+        [::deckrun::value $output crossing_lag]]
 }
 
 # every node's rising crossing of its difference to the node half a period away, from the first
@@ -263,7 +270,12 @@ proc main {} {
     set point [::deckrun::operating_point $supply]
     ::rt::figure search_code [dict get $point code]
     ::rt::figure trim_vctrl_v [dict get $point vctrl]
-    set ring [node_crossings [crossing_run $supply $point]]
+    lassign [crossing_run $supply $point] table lag
+    ::rt::figure crossing_lag_ps [expr {1e12 * $lag}]
+    if {abs($lag) > 5e-12} {
+        error "tap 8 lies [expr {1e12 * $lag}] ps from the reference in the crossing run, so the line left its trim"
+    }
+    set ring [node_crossings $table]
     set intervals [::rt::intervals [dict get $ring times] [dict get $ring period]]
     ::rt::figure ring_period_ns [expr {1e9 * [dict get $ring period]}]
     ::rt::figure interval_min_ps [expr {1e12 * [::rt::minimum $intervals]}]
@@ -283,7 +295,7 @@ proc main {} {
     ::rt::figure slice_offset_max_mv [::rt::worst $millivolts]
     ::rt::figure slice_offset_rms_mv [::rt::rms $millivolts]
     ::rt::figure slice_offset_max_ps [::rt::worst $picoseconds]
-    ::rt::figure slice_offset_step_mv [expr {1e3 * [::rt::maximum [lmap offset $offsets {lindex $offset 1}]]}]
+    ::rt::figure slice_offset_bracket_mv [expr {1e3 * [::rt::maximum [lmap offset $offsets {lindex $offset 1}]]}]
     ::rt::figure hit_skew_max_ps [::rt::worst $skews]
     ::rt::write_offsets [file join $folder slice_offsets.txt] $millivolts $picoseconds $skews
 }
