@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 source [file join [file dirname [info script]] .. scripts offsets.tcl]
 
-# ramp run: hit timing, hits in the rising ramp, peak node difference and how much finer the
-# levels are at zero than on average
+# ramp run timing and levels
 set hit_period 2.5e-9
 set first_hit 2e-9
 set ramp_hits 8
