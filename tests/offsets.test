@@ -77,6 +77,13 @@ test offset-falling {a falling ramp gives the same offset} -body {
     near $offset 7e-3 1e-9
 } -result 1
 
+test offset-merged {a falling ramp between the points of a rising one halves the step} -body {
+    lassign [ramp -30e-3 2e-3 31 7.3e-3] inputs decisions
+    lassign [ramp 29e-3 -2e-3 30 7.3e-3] more more_decisions
+    lassign [::rt::slice_offset [concat $inputs $more] [concat $decisions $more_decisions]] offset step
+    list [near $offset 7.5e-3 1e-9] [near $step 1e-3 1e-9]
+} -result {1 1}
+
 test offset-negative {a negative offset keeps its sign} -body {
     lassign [ramp -30e-3 2e-3 31 -12.6e-3] inputs decisions
     near [lindex [::rt::slice_offset $inputs $decisions] 0] -13e-3 1e-9
