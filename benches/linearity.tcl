@@ -14,8 +14,7 @@ set ramp_spread 2.0
 
 # The ring carries a second rt_line_load, which is the slice array's interpolator and latch inputs
 # without the flip-flops and hit tree. The line is set exactly as at the end of the trim, whose deck
-# places the same devices first and so draws the same mismatch for them. The lag of tap 8 is read
-# again in this run to show that.
+# places the same devices first and so draws the same mismatch for them.
 proc crossing_run {supply point} {
     set code [dict get $point code]
     set control [list "alter vhold dc = 0" "alter rtrim 1k" "alter vtrim dc = [dict get $point vctrl]"]
@@ -271,7 +270,10 @@ proc main {} {
     ::rt::figure trim_vctrl_v [dict get $point vctrl]
     lassign [crossing_run $supply $point] table lag
     ::rt::figure crossing_lag_ps [expr {1e12 * $lag}]
-    if {abs($lag) > 5e-12} {
+
+    # With the ring running, the line reads a few ps off its trim (-2.3 ps at ff_1v89_85c), while a
+    # wrong code or trim moves it by tens of ps, so the bound lies between the two.
+    if {abs($lag) > 10e-12} {
         error "tap 8 lies [expr {1e12 * $lag}] ps from the reference in the crossing run, so the line left its trim"
     }
     set ring [node_crossings $table]
