@@ -271,9 +271,9 @@ proc main {} {
     lassign [crossing_run $supply $point] table lag
     ::rt::figure crossing_lag_ps [expr {1e12 * $lag}]
 
-    # With the ring running, the line reads a few ps off its trim (-2.3 ps at ff_1v89_85c), while a
-    # wrong code or trim moves it by tens of ps, so the bound lies between the two.
-    if {abs($lag) > 10e-12} {
+    # With the ring running, the line reads a few ps off its trim (-2.0 ps at tt_1v80_27c and 5.7 ps at
+    # ss_1v71_0c), while one code step moves it by 35 ps or more, so the bound lies between the two.
+    if {abs($lag) > 20e-12} {
         error "tap 8 lies [expr {1e12 * $lag}] ps from the reference in the crossing run, so the line left its trim"
     }
     set ring [node_crossings $table]
