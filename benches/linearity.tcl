@@ -282,7 +282,11 @@ proc main {} {
     ::rt::figure interval_min_ps [expr {1e12 * [::rt::minimum $intervals]}]
     ::rt::figure interval_max_ps [expr {1e12 * [::rt::maximum $intervals]}]
 
-    # slice offsets and hit skew, the offsets turned into time by each node's slope in the ring
+    # Slice offsets and hit skew, the offsets turned into time by each node's slope in the ring. Only a
+    # mismatch sample has offsets to find, so the nominal corners skip the ramp run.
+    if {![::deckrun::mismatch_sample [::deckrun::environment SIGNOFF_HEADER]]} {
+        return
+    }
     ::deckrun::run ramp [::deckrun::deck "rimtimer linearity, slice offsets from a ramp" [ramp_circuit $supply $places] {benches/slice_ff_xspice.inc}]
     lassign [ramp_results $folder $supply $places] offsets skews
     set millivolts [lmap offset $offsets {expr {1e3 * [lindex $offset 0]}}]

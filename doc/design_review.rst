@@ -53,7 +53,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - pfd and pump benches.
    * - With a loop gain of 0.1 a 60 ps residual still holds 5 to 10 ps when lock asserts.
      - minor
-     - Loop gain between 0.2 and 0.5 and 24 compares of settling before near is counted.
+     - Loop gain between 0.2 and 0.5, and 24 compares of settling before lock asserts (8 before near is counted, then 16 near compares).
      - phase_error_ps in the lock bench.
    * - A delay range of 1.0 to 3.0 ns at every code conflicts with a 1.8 to 1 current spread.
      - minor

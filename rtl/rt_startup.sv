@@ -14,7 +14,7 @@ module rt_startup (
     localparam int WaitCompares   = 20;
     localparam int SettleCompares = 3;
     localparam int DecideCompares = 2;
-    localparam int LoopCompares   = 24;
+    localparam int LoopCompares   = 8;
     localparam int NearCompares   = 16;
     localparam int MissCompares   = 4;
 

@@ -267,3 +267,16 @@ proc ::deckrun::range {count} {
     }
     return $result
 }
+
+# whether the header signoff wrote for this run draws mismatch, from the kit's switch
+proc ::deckrun::mismatch_sample {header} {
+    set found [regexp -all -inline -line -nocase {^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$} [slurp $header]]
+    if {[llength $found] != 2} {
+        error "$header sets MC_MM_SWITCH [expr {[llength $found] / 2}] times, not once"
+    }
+    set value [lindex $found 1]
+    if {$value ni {0 1}} {
+        error "$header sets MC_MM_SWITCH to '$value'"
+    }
+    return $value
+}

@@ -24,4 +24,22 @@ test kit-cells-unknown {a cell the kit lacks fails} -body {
     ::deckrun::kit_cells "x1 a b sky130_fd_sc_hd__nokit_9\n"
 } -returnCodes error -result {the kit has no cell sky130_fd_sc_hd__nokit_9}
 
+set headers [file join [file dirname [info script]] cases headers]
+
+test mismatch-sample {a sample header draws mismatch and a nominal one does not} -body {
+    list [::deckrun::mismatch_sample [file join $headers sample.spice]] [::deckrun::mismatch_sample [file join $headers nominal.spice]]
+} -result {1 0}
+
+test mismatch-unset {a header without the switch fails} -body {
+    ::deckrun::mismatch_sample [file join $headers unset.spice]
+} -returnCodes error -match glob -result {*sets MC_MM_SWITCH 0 times, not once}
+
+test mismatch-garbled {a switch that is no 0 or 1 fails} -body {
+    ::deckrun::mismatch_sample [file join $headers garbled.spice]
+} -returnCodes error -match glob -result {*sets MC_MM_SWITCH to '{mm}'}
+
+test mismatch-missing {a missing header fails} -body {
+    ::deckrun::mismatch_sample [file join $headers none.spice]
+} -returnCodes error -match glob -result {cannot read *}
+
 cleanupTests

@@ -1,0 +1,4 @@
+* tt_1v80_27c sample 3
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.temp 27

@@ -28,7 +28,7 @@ VCDL taps -> rt_line_load (the same network, preamplifiers and latch inputs) <- 
 | rt_analog | spice/rt_analog.spice | every analog block |
 | rt_startup | rtl/rt_startup.sv | counted start-up sequence: wait, kick, five-bit search, settle, lock detect |
 
-The start-up sequence waits 20 compares for the bias, kicks the ring, tries each DAC bit for 3 settling and 2 deciding compares, lets the loop settle for 24 compares and asserts lock after 16 consecutive near compares, 85 compares (340 ns) in all.
+The start-up sequence waits 20 compares for the bias, kicks the ring, tries each DAC bit for 3 settling and 2 deciding compares, lets the loop settle for 8 compares and asserts lock after 16 consecutive near compares, 69 compares (276 ns) in all.
 
 ## Drawn core
 
