@@ -181,3 +181,7 @@ The crossing runner counted a job as running while its process id existed in /pr
 ## Converter skew at fast, hot and low supply
 
 At ff, 1.71 V and 85 C the PFD's converter delayed a ring-like edge 1.77 ps more than a sharp one, against 1.5 ps, because its first stage (60 uA into 6 kohm) limits slowly on a slow edge. The first stage now takes 80 uA into 4.5 kohm with the same swing, and the skew there reads 1.15 ps (0.16, 0.17 and 0.32 ps at tt_1v80_27c, ss_1v71_0c and ff_1v89_85c).
+
+## Static phase error at the slow corner
+
+At ss_1v71_0c the loop settled with tap 8 about 30 ps ahead of the reference. A run of the line, PFD and pump alone, loop closed at code 25, split the error into 13 ps from the PFD's converters, 7 ps from the detector core and 10 ps from the pump. The converter part came from unlike edges: the tap crossed at 1.29 mV/ps and the reference at 2.4 mV/ps, because the 5 by 5 um MIM loads on the entry and end cells still stood for a ring phase's load from before the preamplified slices roughly doubled a tap's. The faster first converter stage cut that part to 10 ps, and MIM loads of 5 by 11 um on the shaper, pre-cell and end-cell outputs of both paths bring the reference edge to the tap's while keeping both entry paths alike. The same run then settles at -5.6 ps (2.4 ps at tt).
