@@ -76,8 +76,7 @@ device rt_pair_dev nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device rt_tail_dev nfet_01v8 {w 4 l 0.5 nf 2 guard 0 topc 1 botc 0}
 device rt_load_dev pfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device rt_start_dev pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
-set cap_length 11
-device rt_mim_dev cap_mim_m3_1 [list w 5 l $cap_length]
+device rt_mim_dev cap_mim_m3_1 {w 5 l 5}
 
 # delay cell
 
@@ -335,7 +334,7 @@ proc assign_tracks {band} {
 }
 
 # cap risers join the line band from above, beside the pins of their column
-set cap_pitch [expr {$cap_length + 1.0}]
+set cap_pitch 6.0
 set cap_risers {}
 foreach {inst nets} $cap_nets {
     set x0 [expr {$column_of($inst) * $cell_width}]
@@ -681,7 +680,7 @@ set cap_base [expr {$band_y(line) + $line_tracks * $track_pitch + 1.2}]
 
 foreach cap $cap_risers {
     lassign $cap net riser center level flip sign
-    set cy [expr {$cap_base + $cap_length / 2.0 + 0.2 + $level * $cap_pitch}]
+    set cy [expr {$cap_base + 2.7 + $level * $cap_pitch}]
     place rt_mim_dev $center $cy $flip
     if {$level} {
         # the upper cap passes the lower one beside its top plate contact
@@ -690,12 +689,12 @@ foreach cap $cap_risers {
         rect m4 [expr {min($xa, $xb)}] [expr {$cy - 2.0}] [expr {max($xa, $xb)}] [expr {$cy - 1.4}]
     } else {
         # bottom plates joined
-        rect m3 [expr {$center - 3.43}] $cap_base [expr {$center + 3.43}] [expr {$cap_base + $cap_pitch + $cap_length + 0.4}]
+        rect m3 [expr {$center - 3.43}] $cap_base [expr {$center + 3.43}] [expr {$cap_base + $cap_pitch + 5.4}]
     }
     rect m4 [expr {$riser - 0.15}] [expr {$cap_base - 0.5}] [expr {$riser + 0.15}] [expr {$cy - 1.4}]
     add_pin $net $riser [expr {$cap_base - 0.5}]
 }
-set cap_top [expr {$cap_base + $cap_pitch + $cap_length + 0.4}]
+set cap_top [expr {$cap_base + $cap_pitch + 5.4}]
 rect m3 -2.6 [expr {$cap_top - 1.0}] [expr {$rows_right}] $cap_top
 via2 -2.3 [expr {$cap_top - 0.5}]
 
