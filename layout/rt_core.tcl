@@ -77,6 +77,7 @@ device rt_tail_dev nfet_01v8 {w 4 l 0.5 nf 2 guard 0 topc 1 botc 0}
 device rt_load_dev pfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device rt_start_dev pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device rt_mim_dev cap_mim_m3_1 {w 5 l 5}
+device rt_mim_long_dev cap_mim_m3_1 {w 5 l 18}
 
 # delay cell
 
@@ -334,7 +335,7 @@ proc assign_tracks {band} {
 }
 
 # cap risers join the line band from above, beside the pins of their column
-set cap_pitch 6.0
+set cap_gap 1.0
 set cap_risers {}
 foreach {inst nets} $cap_nets {
     set x0 [expr {$column_of($inst) * $cell_width}]
@@ -376,7 +377,7 @@ set bias_parts {
     mos xmsw4 pfet 0.5 0.15 16 vbn dac4_b nd4
     mos xmdump4 pfet 0.5 0.15 16 vss dac4 nd4
     fingers xmd4 16 pfet 0.42 2 nd4 nu vdd
-    fingers xmb0 37 pfet 0.42 2 vbn nu vdd
+    fingers xmb0 46 pfet 0.42 2 vbn nu vdd
     fingers xmu 54 pfet 0.42 2 nux nu vdd
     mos xmp6 pfet 0.42 0.15 1 nu en vdd
     mos xmk3 nfet 1 0.5 1 nu nk vss
@@ -678,10 +679,21 @@ puts "tracks: ring $ring_tracks, line $line_tracks, bias $bias_tracks"
 if {$bias_tracks > $bias_channel_tracks} { error "bias channel needs $bias_tracks tracks" }
 set cap_base [expr {$band_y(line) + $line_tracks * $track_pitch + 1.2}]
 
+# the pre-cell outputs carry longer caps, so each column stacks its own pair
+set long_caps {lp_p lp_n ref_p ref_n}
+set cap_top [expr {$cap_base + 11.4}]
 foreach cap $cap_risers {
     lassign $cap net riser center level flip sign
-    set cy [expr {$cap_base + 2.7 + $level * $cap_pitch}]
-    place rt_mim_dev $center $cy $flip
+    set length [expr {$net in $long_caps ? 18.0 : 5.0}]
+    set cap_pitch [expr {$length + $cap_gap}]
+    set cap_top [expr {max($cap_top, $cap_base + $cap_pitch + $length + 0.4)}]
+}
+foreach cap $cap_risers {
+    lassign $cap net riser center level flip sign
+    set length [expr {$net in $long_caps ? 18.0 : 5.0}]
+    set cap_pitch [expr {$length + $cap_gap}]
+    set cy [expr {$cap_base + 0.2 + $length / 2.0 + $level * $cap_pitch}]
+    place [expr {$net in $long_caps ? "rt_mim_long_dev" : "rt_mim_dev"}] $center $cy $flip
     if {$level} {
         # the upper cap passes the lower one beside its top plate contact
         set xa [expr {$center + $sign * 1.0}]
@@ -689,12 +701,11 @@ foreach cap $cap_risers {
         rect m4 [expr {min($xa, $xb)}] [expr {$cy - 2.0}] [expr {max($xa, $xb)}] [expr {$cy - 1.4}]
     } else {
         # bottom plates joined
-        rect m3 [expr {$center - 3.43}] $cap_base [expr {$center + 3.43}] [expr {$cap_base + $cap_pitch + 5.4}]
+        rect m3 [expr {$center - 3.43}] $cap_base [expr {$center + 3.43}] $cap_top
     }
     rect m4 [expr {$riser - 0.15}] [expr {$cap_base - 0.5}] [expr {$riser + 0.15}] [expr {$cy - 1.4}]
     add_pin $net $riser [expr {$cap_base - 0.5}]
 }
-set cap_top [expr {$cap_base + $cap_pitch + 5.4}]
 rect m3 -2.6 [expr {$cap_top - 1.0}] [expr {$rows_right}] $cap_top
 via2 -2.3 [expr {$cap_top - 0.5}]
 

@@ -45,14 +45,14 @@ xdr1 vss vss dr1_p dr1_n vss vdd vdd vdd vss rt_delay_cell
 * tap-like loads where no interpolator hangs
 xcsr_p sr_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
 xcsr_n sr_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
-xcref_p ref_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
-xcref_n ref_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
+xcref_p ref_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=18 $ pre-cell output, heavy enough that the first line cell sees a ring-like edge and swing
+xcref_n ref_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=18 $ pre-cell output, heavy enough that the first line cell sees a ring-like edge and swing
 xcer_p er_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
 xcer_n er_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
 xcsl_p sl_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
 xcsl_n sl_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
-xclp_p lp_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
-xclp_n lp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
+xclp_p lp_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=18 $ pre-cell output, heavy enough that the first line cell sees a ring-like edge and swing
+xclp_n lp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=18 $ pre-cell output, heavy enough that the first line cell sees a ring-like edge and swing
 xcel_p el_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
 xcel_n el_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the interpolator and latch load of a ring phase
 .ends rt_core
