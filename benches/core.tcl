@@ -22,13 +22,14 @@ proc ring_measure {name from} {
         "echo \"${name}_lag = \$&lag\""] \n]
 }
 
-# The ring settles within 12 ns of the kick at 2 ns at every corner, so each run reads it from 16 ns.
+# The ring period settles within 0.1 % by 10 ns after the kick at 2 ns, so each run reads it from 14 ns,
+# and 53 ns hold nine crossings down to 231 MHz.
 # A 50 ps step cap gave the same period as 20 ps within 0.05 %.
 proc ring_run {name trim} {
     return [join [list \
         "alter vtrim dc = $trim" \
-        "tran 0.1n 58n 0 50p" \
-        [ring_measure $name 16n]] \n]
+        "tran 0.1n 53n 0 50p" \
+        [ring_measure $name 14n]] \n]
 }
 
 proc main {} {
