@@ -160,7 +160,7 @@ With the PFD enabled from the start, false compares while the line filled droppe
 
 ## Start-up search ends high in the whole circuit
 
-In the whole circuit from power-down, the start-up logic's search ended 5 to 6 codes above the line search of the command benches on the same extracted core (31 against 25 at tt, 30 against 24 at ss_1v71_0c, 22 against 17 at ff_1v89_85c). rt_analog still carried an 8 fF route estimate on every phase and tap, while rt_slice_array and rt_line_load already carry the same estimate at their inputs, so the whole circuit's line and ring saw 16 fF of route where every other bench saw 8 fF, and the line ran about 180 ps slow at tt. The copy in rt_analog is removed, and the search at ss_1v71_0c now ends at code 25 against 24 in the line-only search.
+In the whole circuit from power-down, the start-up logic's search ended 5 to 6 codes above the line search of the command benches on the same extracted core (31 against 25 at tt, 30 against 24 at ss_1v71_0c, 22 against 17 at ff_1v89_85c). rt_analog carries an 8 fF route from the core to the array on every phase and tap, beside the wires that rt_slice_array and rt_line_load carry along their rows, and the PFD's converters load tap 8 and the reference, but the line circuit of the command benches had neither, so its line ran about 150 ps fast at the same code and vctrl. The line circuit now carries both.
 
 ## One code missing in the transfer run
 
