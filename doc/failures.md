@@ -184,4 +184,37 @@ At ff, 1.71 V and 85 C the PFD's converter delayed a ring-like edge 1.77 ps more
 
 ## Static phase error at the slow corner
 
-At ss_1v71_0c the loop settled with tap 8 about 30 ps ahead of the reference. A run of the line, PFD and pump alone, loop closed at code 25, split the error into 13 ps from the PFD's converters, 7 ps from the detector core and 10 ps from the pump. The converter part came from unlike edges: the tap crossed at 1.29 mV/ps and the reference at 2.4 mV/ps, because the 5 by 5 um MIM loads on the entry and end cells still stood for a ring phase's load from before the preamplified slices roughly doubled a tap's. The faster first converter stage cut that part to 10 ps, and MIM loads of 5 by 11 um on the shaper, pre-cell and end-cell outputs of both paths bring the reference edge to the tap's while keeping both entry paths alike. The same run then settles at -5.6 ps (2.4 ps at tt).
+At ss_1v71_0c the loop settled with tap 8 about 30 ps ahead of the reference. A run of the line, PFD and pump alone, loop closed at code 25, split the error into 13 ps from the PFD's converters, 7 ps from the detector core and 10 ps from the pump. The converter part came from unlike edges: the tap crossed at 1.29 mV/ps and the reference at 2.4 mV/ps, because the 5 by 5 um MIM on the reference pre-cell output still stood for a ring phase's load from before the preamplified slices roughly doubled a tap's. The faster first converter stage cut that part to 10 ps, and 5 by 18 um MIMs on both pre-cell outputs (line and reference alike, so the entry paths still match) slow the reference edge to about the tap's. The whole circuit from power-down then reads -3.5, -4.1 and 14.4 ps at tt_1v80_27c, ss_1v71_0c and ff_1v89_85c. The loop still runs a limit cycle of about 8 compares and 10 to 15 ps, which the mean over the quiet compares averages.
+
+## First line cell outran the ring
+
+The pre-cell output carried only a 5 by 5 um MIM and one cell's gates, lighter than a ring tap with its interpolator network. At ss_1v71_0c the first counted cell therefore saw a 0.88 V swing instead of 0.735 V and delayed 215 ps instead of 265 ps, and the ring ran 2.6 % slower than the trimmed line on the extracted core. Both pre-cell outputs now carry 5 by 18 um MIMs, and the ring-to-line ratio is 0.992 to 0.999 over the three corners.
+
+## Ring follows the detune 1.35 times at the slow corner
+
+At ss_1v71_0c the cell outputs do not settle within half a period, so a cell's delay grows with the period it runs at: the line clocked 2 % slower gained 0.58 %. The free ring feeds its period back into its cell delay and the clocked line does not, so it moves about 1.4 times as much, which matches the 1.35 measured. Not mended: the cell must settle within a half period at ss, and the row stands in signoff/pending.
+
+## Searched codes moved with the drawn core
+
+Wire capacitance of the drawn core raised the tail current the line needs, so the line search railed at code 31 at two crossings. Nine more base fingers in the DAC moved every code down by 7 to 9, and the heavier pre-cell loads added about one back.
+
+## Core bench took 18 CPU-minutes
+
+The core bench searched with a second line load on the idle ring and ran each ring for 100 ns at a 20 ps step cap. The search now uses capped ring phases, and each ring run reads 39 ns at a 50 ps cap, which gave the same period as 20 ps within 0.05 % at ss_1v71_0c.
+
+## Ramp across a pattern's split
+
+One phase pattern left the slices in the middle of its split with no input, and their decisions flipped twice with the common mode. The ramp run drives two patterns a quarter period apart, and a ramp counts for a slice only where its input swings over half the peak.
+
+## Interleaved ramp levels lost under a sign change
+
+The falling ramp first took the odd points of a grid symmetric about zero, so a slice that sees the two patterns with opposite signs got the even points twice and no finer resolution. Both ramps now hold level sets symmetric about zero, the falling ramp's between the rising ramp's.
+
+## Ramp drive loaded across the split
+
+Through 2.5 kohm sources the interpolator's resistive path across each split brings node differences down to 0.65 to 0.97 of the drive. Offsets are read against the node differences at each hit, not against the drive.
+
+## Offsets beyond a 30 mV ramp
+
+A slice of the first mismatch sample never flipped, because offsets spread at about 13 mV rms and up to 42 mV. The ramp's peak is now 70 mV.
+
