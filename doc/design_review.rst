@@ -127,3 +127,19 @@ The architecture was reviewed before design work by reviewers who had no part in
      - minor
      - Schematic and extracted samples are not the same draws and are not compared sample by sample.
      - none needed.
+   * - The line circuit of the command benches lacked the route wires from core to array and the PFD's converters on tap 8 and the reference, so the start-up search in the whole circuit ended 5 to 6 codes above theirs and the loop left tap 8 39 ps early at ss_1v71_0c.
+     - serious
+     - The line circuit carries both, as rt_analog does.
+     - search_code printed by the lock and linearity benches at every corner.
+   * - The reference pre-cell output carried a lighter load than a tap, so the PFD's converters saw a reference edge twice as steep as the tap's and delayed the two by 13 ps apart at ss_1v71_0c.
+     - serious
+     - Both pre-cell outputs carry 5 by 18 um MIMs, and the first converter stage runs faster.
+     - phase_error row of the lock bench at every corner, converter bench at the corners and crossings.
+   * - The first counted line cell, driven by a lightly loaded pre-cell, delayed 215 ps against 265 ps for a ring stage at ss_1v71_0c.
+     - serious
+     - The same pre-cell loads give the first cell a ring-like edge and swing.
+     - ring_line_ratio of the core bench at every corner.
+   * - At ss_1v71_0c a cell's outputs do not settle within half a period, so the free ring follows a trim change 1.35 times as much as the clocked line.
+     - serious
+     - Not mended yet; the cell must settle within a half period at the slow corner.
+     - ring_follow row of the core configuration, listed in signoff/pending.
