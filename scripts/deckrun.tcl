@@ -2,6 +2,12 @@ package require Tcl 8.6
 
 namespace eval ::deckrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # A trim lag of 0.5 ps moves the line delay by 0.025 %, far below the lag's own wander over a trial.
+    variable trim_tolerance 0.5e-12
+
+    # delay slope of the line against vctrl, -532 to -734 ps/V over the corners
+    variable typical_slope -650e-12
 }
 
 proc ::deckrun::environment {name} {
@@ -179,18 +185,39 @@ proc ::deckrun::line_circuit {{ring_load caps}} {
     return [join $lines \n]
 }
 
-# control lines of one trial: the lag of tap 8 behind the reference crossing, kept in the variable lagtext.
-# Each trial starts from a fresh operating point, so 12 ns fill the line; 40 ns trials gave the same lag within 0.1 ps.
-proc ::deckrun::lag_trial {} {
-    return [join {
-        "save v(ref_p) v(ref_n) v(lt7) v(lt15)"
-        "tran 0.1n 24n 0 50p"
-        "meas tran reference when v(ref_p)=v(ref_n) rise=2 from=12n"
+# Control lines of one trial, which leave the lag of tap 8 behind the reference crossing near 19 ns in
+# the variable lagtext and the mean vctrl of the third cycle in controltext. Each trial starts from a
+# fresh operating point. The lag is not settled at 19 ns: over 40 ns it still wanders by up to 3 ps at
+# tt and drifts by 8 ps at ss_1v71_0c as the bias settles, so the trial length is part of the result.
+# A search trial whose lag in the third cycle lies beyond 40 ps stops there, because the lag moved by
+# at most 8 ps from the third to the fifth cycle at any corner and only its sign is used.
+proc ::deckrun::lag_trial {{decide_early 0}} {
+    set lines {
+        "save v(ref_p) v(ref_n) v(lt7) v(lt15) v(vctrl)"
+        "stop when time = 14n"
+        "tran 0.1n 22n 0 50p"
+        "delete all"
+        "meas tran reference when v(ref_p)=v(ref_n) rise=3"
         "let window = reference - 2e-9"
         "meas tran tap when v(lt7)=v(lt15) rise=1 from=$&window"
+        "meas tran control avg v(vctrl) from=9n to=13n"
         "let lag = tap - reference"
-        "set lagtext = \"$&lag\""
-    } \n]
+        "set controltext = \"$&control\""
+    }
+    if {$decide_early} {
+        lappend lines "if abs(lag) < 40e-12"
+    }
+    lappend lines \
+        "resume" \
+        "meas tran reference when v(ref_p)=v(ref_n) rise=2 from=12n" \
+        "let window = reference - 2e-9" \
+        "meas tran tap when v(lt7)=v(lt15) rise=1 from=\$&window" \
+        "let lag = tap - reference"
+    if {$decide_early} {
+        lappend lines "end"
+    }
+    lappend lines {set lagtext = "$&lag"}
+    return [join $lines \n]
 }
 
 proc ::deckrun::dac_lines {variable supply} {
@@ -203,35 +230,47 @@ proc ::deckrun::dac_lines {variable supply} {
 }
 
 # DAC search with hold asserted as the start-up logic does it, then vctrl trimmed by secant steps
-# until tap 8 crosses with the reference, so the eight line cells delay one bench clock period
+# until tap 8 crosses with the reference, so the eight line cells delay one bench clock period.
+# Hold ties vctrl to vmid, so the trial that kept the searched code is already the first point of the
+# trim, and the second is placed by a typical delay slope.
 proc ::deckrun::operating_point_control {supply} {
+    variable trim_tolerance
+    variable typical_slope
     set centre [expr {$supply / 2.0}]
-    set lines {"setplot const" "let code = 0"}
+    set lines [list "setplot const" "let code = 0" "let holdlag = 0" "let holdcontrol = $centre"]
     foreach bit {4 3 2 1 0} {
         lappend lines "setplot const" "let trial = code + [expr {1 << $bit}]"
         lappend lines {*}[dac_lines trial $supply]
-        lappend lines [lag_trial] {echo "search trial $&trial lag $lagtext"}
-        lappend lines "if lag > 0" "setplot const" "let code = trial" "end"
+        lappend lines [lag_trial 1] {echo "search trial $&trial lag $lagtext"}
+        lappend lines "setplot const" {let triallag = $lagtext} {let trialcontrol = $controltext}
+        lappend lines "if triallag > 0" "let code = trial" "let holdlag = triallag" "let holdcontrol = trialcontrol" "end"
     }
     lappend lines "setplot const"
     lappend lines {*}[dac_lines code $supply]
     lappend lines {echo "search_code = $&code"}
 
-    # the first two points also give the delay slope against vctrl
+    # no trial kept a bit, so code 0 has no hold point yet
+    lappend lines "if code < 0.5" [lag_trial] "setplot const" {let holdlag = $lagtext} {let holdcontrol = $controltext} "end"
+
+    set low [format %.6g [expr {$centre - 0.45}]]
+    set high [format %.6g [expr {$centre + 0.45}]]
     lappend lines "alter vhold dc = 0" "alter rtrim 1k"
-    lappend lines "setplot const" "let trim0 = $centre" "alter vtrim dc = \$&trim0"
-    lappend lines [lag_trial] {set lag0text = "$lagtext"} {echo "trim $&const.trim0 lag $lagtext"}
-    lappend lines "setplot const" "let trim1 = [format %.6g [expr {$centre + 0.05}]]" "alter vtrim dc = \$&trim1"
+    lappend lines "setplot const" "let trim0 = holdcontrol" "let lag0 = holdlag"
+    lappend lines {echo "hold point $&trim0 lag $&lag0"}
+    lappend lines "let step = -lag0/($typical_slope)"
+    lappend lines "if abs(step) < 0.01" "let step = 0.01" "if lag0 < 0" "let step = -0.01" "end" "end"
+    lappend lines "let trim1 = trim0 + step"
+    lappend lines "if trim1 > $high" "let trim1 = $high" "end" "if trim1 < $low" "let trim1 = $low" "end"
+    lappend lines "alter vtrim dc = \$&trim1"
     lappend lines [lag_trial] {set lag1text = "$lagtext"} {echo "trim $&const.trim1 lag $lagtext"}
-    lappend lines "setplot const" {let lag0 = $lag0text} {let lag1 = $lag1text}
+    lappend lines "setplot const" {let lag1 = $lag1text}
     lappend lines "let slope = (lag1 - lag0)/(trim1 - trim0)"
-    lappend lines "repeat 4"
-    lappend lines "setplot const" {let lag0 = $lag0text} {let lag1 = $lag1text}
-    lappend lines "if abs(lag1) < 0.1e-12" "break" "end"
+    lappend lines "repeat 5"
+    lappend lines "setplot const" {let lag1 = $lag1text}
+    lappend lines "if abs(lag1) < $trim_tolerance" "break" "end"
     lappend lines "let trim2 = trim1 - lag1*(trim1 - trim0)/(lag1 - lag0)"
-    lappend lines "if trim2 > [format %.6g [expr {$centre + 0.45}]]" "let trim2 = [format %.6g [expr {$centre + 0.45}]]" "end"
-    lappend lines "if trim2 < [format %.6g [expr {$centre - 0.45}]]" "let trim2 = [format %.6g [expr {$centre - 0.45}]]" "end"
-    lappend lines "let trim0 = trim1" "let trim1 = trim2" {set lag0text = "$lag1text"}
+    lappend lines "if trim2 > $high" "let trim2 = $high" "end" "if trim2 < $low" "let trim2 = $low" "end"
+    lappend lines "let trim0 = trim1" "let lag0 = lag1" "let trim1 = trim2"
     lappend lines "alter vtrim dc = \$&trim1"
     lappend lines [lag_trial] {set lag1text = "$lagtext"} {echo "trim $&const.trim1 lag $lagtext"}
     lappend lines "end"
