@@ -178,6 +178,13 @@ proc ::deckrun::line_circuit {{ring_load caps}} {
     } else {
         lappend lines "xringload $phases $hits vdd 0 rt_line_load"
     }
+    # Tap 8 and the reference carry the converters of the PFD, whose outputs stay open, and every tap
+    # carries its route wire to the line load, as in rt_analog. Without them the whole circuit's line
+    # ran about 150 ps slower than this one at the trimmed vctrl.
+    lappend lines "xpfd lt7 lt15 ref_p ref_n vbref en up up_b dn dn_b lead near vdd 0 rt_pfd"
+    foreach tap $taps {
+        lappend lines "cwire$tap $tap 0 8f"
+    }
     lappend lines \
         "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6" \
         "vtrim trim 0 {vdd/2}" \

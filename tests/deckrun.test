@@ -86,4 +86,9 @@ test control-early {only search trials stop early, each once} -body {
     list [regexp -all {if abs\(lag\) < 40e-12} $text] [regexp -all {search trial} $text]
 } -result {5 5}
 
+test line-loads {tap 8 and the reference carry the PFD and every tap its route wire} -body {
+    set text [::deckrun::line_circuit caps]
+    list [regexp -all -line {^xpfd lt7 lt15 ref_p ref_n } $text] [regexp -all -line {^cwirelt\d+ lt\d+ 0 8f$} $text]
+} -result {1 16}
+
 cleanupTests
