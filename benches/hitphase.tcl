@@ -34,12 +34,18 @@ proc main {} {
         lappend starts [expr {$first + 11e-9 * $index}]
     }
     set stop [expr {[lindex $starts end] + 11e-9}]
+
+    # route wires from the core to the array, as in rt_analog
+    set wires {}
+    foreach net [concat $phases $taps] {
+        lappend wires "cwire$net $net 0 8f"
+    }
     set points {0 0}
     foreach start $starts {
         set rise [expr {$start - 25e-12}]
         lappend points $rise 0 [expr {$rise + 50e-12}] $supply [expr {$rise + 1e-9}] $supply [expr {$rise + 1.05e-9}] 0
     }
-    set ring [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply] @VCTRL@ [dict get $point vctrl] @POINTS@ $points @ENABLE@ $enable @STOP@ $stop] {
+    set ring [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply] @VCTRL@ [dict get $point vctrl] @POINTS@ $points @ENABLE@ $enable @STOP@ $stop @WIRES@ [join $wires \n]] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)
@@ -57,12 +63,20 @@ xpfd lt7 lt15 ref_p ref_n vbref enpfd up up_b dn dn_b lead near vdd 0 rt_pfd
 xpump up up_b dn dn_b hold vbref en vctrl vdd 0 rt_charge_pump
 xslices @PHASES@ hit en @CODES@ @HITS@ vdd 0 rt_slice_array
 xlineload @TAPS@ @HITS@ vdd 0 rt_line_load
+@WIRES@
 .ic v(vctrl)=@VCTRL@ v(ck_line)=0 v(ck_line_b)={vdd} v(ck_ref)=0 v(ck_ref_b)={vdd}
 @RING@
 .options klu
 .tran 0.1n @STOP@ 0 @STEP@
+
+* The codes are not read here, so each slice flip-flop is only its pin loads. XSPICE flip-flops put a
+* breakpoint on every output edge, and 64 of them switch at each hit.
+.subckt rt_slice_ff clk d q vdd vss
+cclock clk vss 1.8f
+cdata d vss 1.7f
+.ends rt_slice_ff
+
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph8) v(hit) v(vctrl) v(ref_p) v(ref_n)
@@ -74,7 +88,7 @@ let reference = v(ref_p)-v(ref_n)
 wrdata hitphase_waves.txt ringdiff hit control reference
 .endc
 }]
-    ::deckrun::run ring [::deckrun::deck "rimtimer phase lost per hit" $ring {benches/slice_ff_xspice.inc}]
+    ::deckrun::run ring [::deckrun::deck "rimtimer phase lost per hit" $ring]
 
     set table [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] hitphase_waves.txt]]
     set times [::rt::column $table time]

@@ -25,7 +25,13 @@ proc main {} {
     for {set index 0} {$index < 64} {incr index} {
         lappend codes code$index
     }
-    set train [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply] @VCTRL@ [dict get $point vctrl]] {
+    # route wires from the core to the array, as in rt_analog
+    set wires {}
+    foreach net [concat $phases $taps] {
+        lappend wires "cwire$net $net 0 8f"
+    }
+
+    set train [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply] @VCTRL@ [dict get $point vctrl] @WIRES@ [join $wires \n]] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)
@@ -40,12 +46,20 @@ xcore ck_line ck_line_b ck_ref ck_ref_b en hold kick dac0 dac1 dac2 dac3 dac4 vc
 xslices @PHASES@ hit en @CODES@ @HITS@ vdd 0 rt_slice_array
 xlineload @TAPS@ @HITS@ vdd 0 rt_line_load
 xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6
+@WIRES@
 @RING@
 .ic v(vctrl)=@VCTRL@ v(ck_line)=0 v(ck_line_b)={vdd} v(ck_ref)=0 v(ck_ref_b)={vdd}
 .options klu
 .tran 0.1n 30n 0 @STEP@
+
+* The codes are not read here, so each slice flip-flop is only its pin loads. XSPICE flip-flops put a
+* breakpoint on every output edge, and 64 of them switch at each hit.
+.subckt rt_slice_ff clk d q vdd vss
+cclock clk vss 1.8f
+cdata d vss 1.7f
+.ends rt_slice_ff
+
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph8) v(hit) v(xslices.hit0) v(xslices.hitb0) v(xslices.hit7) v(xslices.hitb7) v(lhit0) v(lhitb0)
@@ -61,7 +75,7 @@ let hitbline = v(lhitb0)
 wrdata hittrain_waves.txt ringdiff hit hitnear hitbnear hitfar hitbfar hitline hitbline
 .endc
 }]
-    ::deckrun::run train [::deckrun::deck "rimtimer hit train" $train {benches/slice_ff_xspice.inc}]
+    ::deckrun::run train [::deckrun::deck "rimtimer hit train" $train]
 
     set table [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] hittrain_waves.txt]]
     set times [::rt::column $table time]
