@@ -5,8 +5,9 @@ source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
 # the whole converter at the operating point: logic outputs held, loop closed, vctrl and the divider
-# set for the operating point, so the run starts locked and the ring is kicked at once
-proc locked_circuit {supply point hit_source} {
+# set for the operating point, so the run starts locked, and the ring started either by the kick or
+# from a snapshot of its travelling wave
+proc locked_circuit {supply point hit_source start} {
     set lines [list \
         "vdd vdd 0 {vdd}" \
         "ven en_source 0 {vdd}" \
@@ -17,7 +18,7 @@ proc locked_circuit {supply point hit_source} {
         "rhit hit_source hit 100" \
         "vhold hold_source 0 0" \
         "rhold hold_source hold 300" \
-        "vkick kick_source 0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)" \
+        "vkick kick_source 0 [expr {$start eq "kick" ? "pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)" : 0}]" \
         "rkick kick_source kick 300"]
     set code [dict get $point code]
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -29,6 +30,9 @@ proc locked_circuit {supply point hit_source} {
         "xdut en clk_ref hit dac0 dac1 dac2 dac3 dac4 hold kick ck_div lead near $codes vdd 0 rt_analog" \
         ".ic v(xdut.vctrl)=[dict get $point vctrl] v(xdut.ck_line)=0 v(xdut.ck_line_b)={vdd} v(xdut.ck_ref)=0 v(xdut.ck_ref_b)={vdd}" \
         ".options klu"
+    if {$start eq "snapshot"} {
+        lappend lines [string map {v(ph v(xdut.ph} [::rt::ring_snapshot $supply]]
+    }
     return [join $lines \n]
 }
 
@@ -40,35 +44,36 @@ proc main {} {
     ::rt::figure trim_vctrl_v [dict get $point vctrl]
     set vectors [join [lmap index [::deckrun::range 64] {string cat v(code $index )}]]
 
-    # 100 hits spaced 0.51 ring periods, measured once the kicked ring and the loop have settled,
+    # 100 hits spaced 0.51 ring periods, measured over four periods once the ring has left its snapshot,
     # with the slice flip-flops in XSPICE
     set control [string map [list @VDD@ $supply @VECTORS@ $vectors] {
 .control
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(hit) v(xdut.ph0) v(xdut.ph8) @VECTORS@
-stop when time = 56n
-tran 0.1n 400n 0 50p
-meas tran ring_first when v(xdut.ph0)=v(xdut.ph8) rise=1 from=36n
-meas tran ring_last when v(xdut.ph0)=v(xdut.ph8) rise=5 from=36n
+save v(hit) v(xdut.ph0) v(xdut.ph8) v(xdut.vctrl) @VECTORS@
+stop when time = 32n
+tran 0.1n 270n 0 50p
+meas tran ring_first when v(xdut.ph0)=v(xdut.ph8) rise=1 from=8n
+meas tran ring_last when v(xdut.ph0)=v(xdut.ph8) rise=5 from=8n
 let period = (ring_last - ring_first)/4
 let spacing = 0.51*period
-let stop_time = 58e-9 + 100*spacing + 4e-9
+let stop_time = 34e-9 + 100*spacing + 4e-9
 echo "transfer_ring_period = $&period"
 echo "transfer_spacing = $&spacing"
 delete all
-alter @vhit[pulse] = [ 0 @VDD@ 58n 50p 50p 1n $&spacing 100 ]
+alter @vhit[pulse] = [ 0 @VDD@ 34n 50p 50p 1n $&spacing 100 ]
 stop when time = $&stop_time
 resume
 let ringdiff = v(xdut.ph0) - v(xdut.ph8)
 let hit = v(hit)
-wrdata transfer_waves.txt ringdiff hit
+let control = v(xdut.vctrl)
+wrdata transfer_waves.txt ringdiff hit control
 linearize @VECTORS@
 wrdata transfer_codes.txt @VECTORS@
 .endc
 }]
-    set body "[locked_circuit $supply $point {pulse(0 0 1u 50p 50p 1n 4n 1)}]\n$control"
+    set body "[locked_circuit $supply $point {pulse(0 0 1u 50p 50p 1n 4n 1)} snapshot]\n$control"
     set output [::deckrun::run codes [::deckrun::deck "rimtimer transfer curve" $body {benches/slice_ff_xspice.inc}]]
     set period [::deckrun::value $output transfer_ring_period]
     ::rt::figure ring_period_ns [expr {1e9 * $period}]
@@ -102,7 +107,7 @@ meas tran supply_current avg i(vdd) from=24n to=56n
 echo "transfer_supply = $&supply_current"
 .endc
 }
-    set body "[locked_circuit $supply $point {pulse(0 {vdd} 16n 50p 50p 4n 8n)}]\n$control"
+    set body "[locked_circuit $supply $point {pulse(0 {vdd} 16n 50p 50p 4n 8n)} kick]\n$control"
     set output [::deckrun::run power [::deckrun::deck "rimtimer supply power" $body {benches/slice_ff_kit.inc}]]
     ::rt::figure power_mw [expr {-1e3 * [::deckrun::value $output transfer_supply] * $supply}]
 }
