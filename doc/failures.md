@@ -162,9 +162,9 @@ With the PFD enabled from the start, false compares while the line filled droppe
 
 In the whole circuit from power-down, the start-up logic's search ended 5 to 6 codes above the line search of the command benches on the same extracted core (31 against 25 at tt, 30 against 24 at ss_1v71_0c, 22 against 17 at ff_1v89_85c). rt_analog carries an 8 fF route from the core to the array on every phase and tap, beside the wires that rt_slice_array and rt_line_load carry along their rows, and the PFD's converters load tap 8 and the reference, but the line circuit of the command benches had neither, so its line ran about 150 ps fast at the same code and vctrl. The line circuit now carries both.
 
-## One code missing in the transfer run
+## Codes missing in the transfer run
 
-With the preamplified slices on the extracted core the ring's own phase reached all 64 codes under the 100 hits, but code 48 was never produced, and the worst code error was 0.59 LSB. The nominal intervals lie between 51 and 76 ps, so a bin narrower than the hit spacing plus the code error can be skipped. Not mended yet.
+With the preamplified slices on the extracted core the ring's own phase reached all 64 codes under the 100 hits, but code 48 was never produced, while the worst code error was 0.59 LSB with no bubble. The operating point had been searched on a line without the route wires and PFD converters of the whole circuit, so the loop was still pumping vctrl from 0.91 V towards 1.2 V under the train, and the interleaved halves of the train slipped by 0.91 LSB across bin 48. With the operating point right, vctrl still wanders by about 25 mV under the hits, and because hits that neighbour in phase lie about 100 ns apart in time, gaps of up to 1.5 LSB left codes unstimulated and missing (5 missing at tt on the former DAC). Not mended. The stimulus needs a ring phase that stays uniform over the train, which the loop's limit cycle of about 8 compares prevents.
 
 ## Runs killed for memory
 
@@ -217,4 +217,12 @@ Through 2.5 kohm sources the interpolator's resistive path across each split bri
 ## Offsets beyond a 30 mV ramp
 
 A slice of the first mismatch sample never flipped, because offsets spread at about 13 mV rms and up to 42 mV. The ramp's peak is now 70 mV.
+
+## Lag not settled within a search trial
+
+Near lock, the lag of tap 8 still wanders by up to 3 ps at tt and drifts by 8 ps at ss_1v71_0c between 19 and 35 ns of a trial, as the bias settles after a start from its operating point. Trials therefore keep their length. Only a search trial whose lag in its third cycle lies beyond 40 ps stops early, since the lag moved by at most 7.5 ps from the third to the fifth cycle and only its sign is used, and the trim stops at 0.5 ps.
+
+## Hit-train quiet window on a drifting ring
+
+From the ring snapshot at ff_1v89_85c the ring period falls by about 6 ps a period through the quiet window of the hit-train bench, so most of its -0.15 to -0.20 % reading there is the ring settling, not the hits. Not mended.
 
