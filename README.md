@@ -32,7 +32,7 @@ The start-up sequence waits 20 compares for the bias, kicks the ring, tries each
 
 ## Drawn core
 
-layout/rt_core.tcl draws one delay cell from the kit's Magic device generators and places the line and the ring in two rows, both folded in the order 0, 7, 1, 6, 2, 5, 3, 4, so that the ring's wrap wire is as short as any stage wire. Dummy cells with their tails off stand beyond the functional cells at both ends. The reference shaper, pre-cell and load cell mirror the line's entry path. The replica bias is drawn from a device list in the script, with every DAC source a separate finger, and the kick inverter is the kit's own cell. `make layout` writes build/layout/rt_core.gds, and `make layout-plot` renders doc/plots/rt_core.png. The whole-circuit benches simulate the extracted core (capacitance only), and the configuration of kind analog holds the core's own ring-frequency row with DRC and LVS.
+layout/rt_core.tcl draws one delay cell from the kit's Magic device generators and places the line and the ring in two rows, both folded in the order 0, 7, 1, 6, 2, 5, 3, 4, so that the ring's wrap wire is as short as any stage wire. Dummy cells with their tails off stand beyond the functional cells at both ends. The reference shaper, pre-cell and load cell mirror the line's entry path. Both pre-cell outputs carry 5 by 18 um MIMs, so the first line cell sees a ring-like edge and the PFD's converters see the reference edge about as steep as tap 8's. The replica bias is drawn from a device list in the script, with every DAC source a separate finger, and the kick inverter is the kit's own cell. `make layout` writes build/layout/rt_core.gds, and `make layout-plot` renders doc/plots/rt_core.png. The whole-circuit benches simulate the extracted core (capacitance only), and the configuration of kind analog holds the core's own ring-frequency row with DRC and LVS.
 
 ![core layout](doc/plots/rt_core.png)
 
