@@ -87,7 +87,12 @@ proc ::rt::slice_offset {inputs decisions} {
     if {[llength $flips] == 0} {
         error "the decision never flips between [lindex $pairs 0 0] and [lindex $pairs end 0]"
     }
-    if {[llength $flips] > 1} {
+    # Two neighbouring levels from different ramps can land in swapped order by less than their spacing,
+    # because each ramp sets its own common mode. Such a swap counts as one flip between the two, and the
+    # bracket then reaches from the last clean 0 to the first clean 1.
+    set swapped [expr {[llength $flips] == 3 && [lindex $flips 1] == [lindex $flips 0] + 1
+        && [lindex $flips 2] == [lindex $flips 0] + 2}]
+    if {[llength $flips] > 1 && !$swapped} {
         error "the decision flips [llength $flips] times along the ramp"
     }
     set index [lindex $flips 0]
@@ -95,6 +100,11 @@ proc ::rt::slice_offset {inputs decisions} {
     lassign [lindex $pairs $index] high
     if {$low_decision != 0} {
         error "the decision falls as the input rises near $low"
+    }
+    if {$swapped} {
+        set centre [expr {([lindex $pairs $index 0] + [lindex $pairs [expr {$index + 1}] 0]) / 2.0}]
+        set last_high [lindex $pairs [expr {$index + 2}] 0]
+        return [list $centre [expr {$last_high - $low}]]
     }
     return [list [expr {($low + $high) / 2.0}] [expr {$high - $low}]]
 }

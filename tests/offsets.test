@@ -109,6 +109,19 @@ test offset-twice {a decision that flips back fails} -body {
     ::rt::slice_offset $inputs [lreplace $decisions 25 25 0]
 } -returnCodes error -match glob -result {*flips 3 times*}
 
+test offset-swap {two neighbouring decisions in swapped order give their midpoint and a bracket over both} -body {
+    lassign [ramp -30e-3 2e-3 31 7.3e-3] inputs decisions
+    set decisions [lreplace $decisions 18 19 1 0]
+    lassign [::rt::slice_offset $inputs $decisions] offset step
+    list [near $offset 7e-3 1e-9] [near $step 6e-3 1e-9]
+} -result {1 1}
+
+test offset-swap-falling {a swap that starts with a falling decision fails} -body {
+    lassign [ramp -30e-3 2e-3 31 7.3e-3] inputs decisions
+    set decisions [lmap decision $decisions {expr {1 - $decision}}]
+    ::rt::slice_offset $inputs [lreplace $decisions 18 19 0 1]
+} -returnCodes error -match glob -result {*falls as the input rises*}
+
 test offset-garbled {a decision that is no bit fails} -body {
     lassign [ramp -30e-3 2e-3 31 7.3e-3] inputs decisions
     ::rt::slice_offset $inputs [lreplace $decisions 3 3 0.5]

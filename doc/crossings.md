@@ -11,23 +11,23 @@ marks a run in which a row missed or a figure was not measured.
 
 | corner | exit | figures and rows |
 |---|---|---|
-| ff_1v71_85c | 0 | tail_code0_ua=165.88; tail_code31_ua=274.79; tail_lsb_ua=3.5132; fine_steps_up=5.0259; fine_steps_down=3.9553; bias_power_mw=0.61837; bias_powerdown_ua=0.032059; lp_rise0=1.7731e-08; tap_rise0=2.1154e-08; lp_fall0=2.1727e-08; tap_fall0=2.5169e-08; line_delay_code0_ns=3.4325; lp_rise31=1.7448e-08; tap_rise31=1.9344e-08; lp_fall31=2.1449e-08; tap_fall31=2.3348e-08; line_delay_code31_ns=1.8973<br>row fine_range_up, met on the schematic: 5.025865 steps (at least 2.5) at ff_1v71_85c<br>row fine_range_down, met on the schematic: 3.955339 steps (at least 2.5) at ff_1v71_85c<br>row line_delay_code0, met on the schematic: 3.432485 ns (at least 0.5, at most 3.7) at ff_1v71_85c<br>row line_delay_code31, met on the schematic: 1.89726 ns (at least 0.5, at most 3.7) at ff_1v71_85c<br>row bias_power, met on the schematic: 0.618366 mW (at most 1) at ff_1v71_85c |
-| ff_1v89_0c | 0 | tail_code0_ua=201.33; tail_code31_ua=332.93; tail_lsb_ua=4.2449; fine_steps_up=5.3183; fine_steps_down=5.1096; bias_power_mw=0.76961; bias_powerdown_ua=0.0014459; lp_rise0=1.7688e-08; tap_rise0=2.071e-08; lp_fall0=2.1686e-08; tap_fall0=2.4725e-08; line_delay_code0_ns=3.0301; lp_rise31=1.7412e-08; tap_rise31=1.9024e-08; lp_fall31=2.1412e-08; tap_fall31=2.3027e-08; line_delay_code31_ns=1.6136<br>row fine_range_up, met on the schematic: 5.318338 steps (at least 2.5) at ff_1v89_0c<br>row fine_range_down, met on the schematic: 5.109618 steps (at least 2.5) at ff_1v89_0c<br>row line_delay_code0, met on the schematic: 3.03014 ns (at least 0.5, at most 3.7) at ff_1v89_0c<br>row line_delay_code31, met on the schematic: 1.61357 ns (at least 0.5, at most 3.7) at ff_1v89_0c<br>row bias_power, met on the schematic: 0.769611 mW (at most 1) at ff_1v89_0c |
-| ff_1v89_85c_rchigh | 0 | tail_code0_ua=170.05; tail_code31_ua=279.52; tail_lsb_ua=3.5313; fine_steps_up=5.3774; fine_steps_down=5.3887; bias_power_mw=0.68572; bias_powerdown_ua=0.045041; lp_rise0=1.7581e-08; tap_rise0=1.9901e-08; lp_fall0=2.1583e-08; tap_fall0=2.3915e-08; line_delay_code0_ns=2.326; lp_rise31=1.7523e-08; tap_rise31=1.9559e-08; lp_fall31=2.1522e-08; tap_fall31=2.3568e-08; line_delay_code31_ns=2.0413<br>row fine_range_up, met on the schematic: 5.377404 steps (at least 2.5) at ff_1v89_85c_rchigh<br>row fine_range_down, met on the schematic: 5.388731 steps (at least 2.5) at ff_1v89_85c_rchigh<br>row line_delay_code0, met on the schematic: 2.32602 ns (at least 0.5, at most 3.7) at ff_1v89_85c_rchigh<br>row line_delay_code31, met on the schematic: 2.041315 ns (at least 0.5, at most 3.7) at ff_1v89_85c_rchigh<br>row bias_power, met on the schematic: 0.685721 mW (at most 1) at ff_1v89_85c_rchigh |
-| ss_1v71_0c_rclow | 0 | tail_code0_ua=210.57; tail_code31_ua=349.59; tail_lsb_ua=4.4845; fine_steps_up=4.695; fine_steps_down=3.0084; bias_power_mw=0.71523; bias_powerdown_ua=0.00049906; lp_rise0=1.7559e-08; tap_rise0=2.0341e-08; lp_fall0=2.1563e-08; tap_fall0=2.4341e-08; line_delay_code0_ns=2.7804; lp_rise31=1.7335e-08; tap_rise31=1.8896e-08; lp_fall31=2.1337e-08; tap_fall31=2.2897e-08; line_delay_code31_ns=1.5607<br>row fine_range_up, met on the schematic: 4.695044 steps (at least 2.5) at ss_1v71_0c_rclow<br>row fine_range_down, met on the schematic: 3.008351 steps (at least 2.5) at ss_1v71_0c_rclow<br>row line_delay_code0, met on the schematic: 2.780375 ns (at least 0.5, at most 3.7) at ss_1v71_0c_rclow<br>row line_delay_code31, met on the schematic: 1.56067 ns (at least 0.5, at most 3.7) at ss_1v71_0c_rclow<br>row bias_power, met on the schematic: 0.715233 mW (at most 1) at ss_1v71_0c_rclow |
-| ss_1v71_0c_typ | 0 | tail_code0_ua=185.2; tail_code31_ua=308.02; tail_lsb_ua=3.9619; fine_steps_up=4.9034; fine_steps_down=3.2353; bias_power_mw=0.62699; bias_powerdown_ua=0.00049906; lp_rise0=1.7694e-08; tap_rise0=2.0915e-08; lp_fall0=2.17e-08; tap_fall0=2.4923e-08; line_delay_code0_ns=3.2218; lp_rise31=1.7406e-08; tap_rise31=1.917e-08; lp_fall31=2.141e-08; tap_fall31=2.3172e-08; line_delay_code31_ns=1.7634<br>row fine_range_up, met on the schematic: 4.903411 steps (at least 2.5) at ss_1v71_0c_typ<br>row fine_range_down, met on the schematic: 3.235287 steps (at least 2.5) at ss_1v71_0c_typ<br>row line_delay_code0, met on the schematic: 3.22184 ns (at least 0.5, at most 3.7) at ss_1v71_0c_typ<br>row line_delay_code31, met on the schematic: 1.763385 ns (at least 0.5, at most 3.7) at ss_1v71_0c_typ<br>row bias_power, met on the schematic: 0.626989 mW (at most 1) at ss_1v71_0c_typ |
-| ss_1v71_85c | 0 | tail_code0_ua=176.41; tail_code31_ua=290.17; tail_lsb_ua=3.6697; fine_steps_up=5.0445; fine_steps_down=3.5019; bias_power_mw=0.63857; bias_powerdown_ua=0.0016934; lp_rise0=1.7749e-08; tap_rise0=2.1429e-08; lp_fall0=2.1751e-08; tap_fall0=2.5433e-08; line_delay_code0_ns=3.6806; lp_rise31=1.7447e-08; tap_rise31=1.9467e-08; lp_fall31=2.1449e-08; tap_fall31=2.3467e-08; line_delay_code31_ns=2.0195<br>row fine_range_up, met on the schematic: 5.044496 steps (at least 2.5) at ss_1v71_85c<br>row fine_range_down, met on the schematic: 3.501881 steps (at least 2.5) at ss_1v71_85c<br>row line_delay_code0, met on the schematic: 3.68065 ns (at least 0.5, at most 3.7) at ss_1v71_85c<br>row line_delay_code31, met on the schematic: 2.019535 ns (at least 0.5, at most 3.7) at ss_1v71_85c<br>row bias_power, met on the schematic: 0.638568 mW (at most 1) at ss_1v71_85c |
+| ff_1v71_85c | 0 | tail_code0_ua=198.18; tail_code31_ua=305.2; tail_lsb_ua=3.4521; fine_steps_up=5.0141; fine_steps_down=3.9501; bias_power_mw=0.65775; bias_powerdown_ua=0.032079; lp_rise0=1.8085e-08; tap_rise0=2.0957e-08; lp_fall0=2.2084e-08; tap_fall0=2.497e-08; line_delay_code0_ns=2.8793; lp_rise31=1.7713e-08; tap_rise31=1.9411e-08; lp_fall31=2.1713e-08; tap_fall31=2.3415e-08; line_delay_code31_ns=1.6997<br>row fine_range_up, met on the schematic: 5.014101 steps (at least 2.5) at ff_1v71_85c<br>row fine_range_down, met on the schematic: 3.9501 steps (at least 2.5) at ff_1v71_85c<br>row line_delay_code0, met on the schematic: 2.879335 ns (at least 0.5, at most 3.7) at ff_1v71_85c<br>row line_delay_code31, met on the schematic: 1.69974 ns (at least 0.5, at most 3.7) at ff_1v71_85c<br>row bias_power, met on the schematic: 0.657748 mW (at most 1) at ff_1v71_85c |
+| ff_1v89_0c | 0 | tail_code0_ua=240.23; tail_code31_ua=370.03; tail_lsb_ua=4.1871; fine_steps_up=5.3204; fine_steps_down=5.1124; bias_power_mw=0.82152; bias_powerdown_ua=0.0014685; lp_rise0=1.8042e-08; tap_rise0=2.0505e-08; lp_fall0=2.204e-08; tap_fall0=2.4512e-08; line_delay_code0_ns=2.4679; lp_rise31=1.766e-08; tap_rise31=1.9092e-08; lp_fall31=2.1661e-08; tap_fall31=2.3094e-08; line_delay_code31_ns=1.4327<br>row fine_range_up, met on the schematic: 5.320434 steps (at least 2.5) at ff_1v89_0c<br>row fine_range_down, met on the schematic: 5.112412 steps (at least 2.5) at ff_1v89_0c<br>row line_delay_code0, met on the schematic: 2.467915 ns (at least 0.5, at most 3.7) at ff_1v89_0c<br>row line_delay_code31, met on the schematic: 1.432735 ns (at least 0.5, at most 3.7) at ff_1v89_0c<br>row bias_power, met on the schematic: 0.821525 mW (at most 1) at ff_1v89_0c |
+| ff_1v89_85c_rchigh | 0 | tail_code0_ua=202.35; tail_code31_ua=310.43; tail_lsb_ua=3.4863; fine_steps_up=5.376; fine_steps_down=5.388; bias_power_mw=0.72941; bias_powerdown_ua=0.045066; lp_rise0=1.8002e-08; tap_rise0=2.0702e-08; lp_fall0=2.2004e-08; tap_fall0=2.4716e-08; line_delay_code0_ns=2.7057; lp_rise31=1.7853e-08; tap_rise31=1.9672e-08; lp_fall31=2.1851e-08; tap_fall31=2.3677e-08; line_delay_code31_ns=1.8227<br>row fine_range_up, met on the schematic: 5.375965 steps (at least 2.5) at ff_1v89_85c_rchigh<br>row fine_range_down, met on the schematic: 5.388012 steps (at least 2.5) at ff_1v89_85c_rchigh<br>row line_delay_code0, met on the schematic: 2.7057 ns (at least 0.5, at most 3.7) at ff_1v89_85c_rchigh<br>row line_delay_code31, met on the schematic: 1.82265 ns (at least 0.5, at most 3.7) at ff_1v89_85c_rchigh<br>row bias_power, met on the schematic: 0.729406 mW (at most 1) at ff_1v89_85c_rchigh |
+| ss_1v71_0c_rclow | 0 | tail_code0_ua=252.37; tail_code31_ua=387.31; tail_lsb_ua=4.353; fine_steps_up=4.6083; fine_steps_down=2.9768; bias_power_mw=0.76306; bias_powerdown_ua=0.00051722; lp_rise0=1.7802e-08; tap_rise0=2.0073e-08; lp_fall0=2.1807e-08; tap_fall0=2.4078e-08; line_delay_code0_ns=2.2713; lp_rise31=1.7525e-08; tap_rise31=1.8962e-08; lp_fall31=2.1529e-08; tap_fall31=2.2963e-08; line_delay_code31_ns=1.4359<br>row fine_range_up, met on the schematic: 4.608282 steps (at least 2.5) at ss_1v71_0c_rclow<br>row fine_range_down, met on the schematic: 2.976776 steps (at least 2.5) at ss_1v71_0c_rclow<br>row line_delay_code0, met on the schematic: 2.27131 ns (at least 0.5, at most 3.7) at ss_1v71_0c_rclow<br>row line_delay_code31, met on the schematic: 1.435895 ns (at least 0.5, at most 3.7) at ss_1v71_0c_rclow<br>row bias_power, met on the schematic: 0.76306 mW (at most 1) at ss_1v71_0c_rclow |
+| ss_1v71_0c_typ | 0 | tail_code0_ua=221.93; tail_code31_ua=341.94; tail_lsb_ua=3.8712; fine_steps_up=4.8771; fine_steps_down=3.2272; bias_power_mw=0.6699; bias_powerdown_ua=0.00051722; lp_rise0=1.7983e-08; tap_rise0=2.0599e-08; lp_fall0=2.1985e-08; tap_fall0=2.4601e-08; line_delay_code0_ns=2.6153; lp_rise31=1.7641e-08; tap_rise31=1.9242e-08; lp_fall31=2.1643e-08; tap_fall31=2.3245e-08; line_delay_code31_ns=1.6011<br>row fine_range_up, met on the schematic: 4.877089 steps (at least 2.5) at ss_1v71_0c_typ<br>row fine_range_down, met on the schematic: 3.227197 steps (at least 2.5) at ss_1v71_0c_typ<br>row line_delay_code0, met on the schematic: 2.615335 ns (at least 0.5, at most 3.7) at ss_1v71_0c_typ<br>row line_delay_code31, met on the schematic: 1.601085 ns (at least 0.5, at most 3.7) at ss_1v71_0c_typ<br>row bias_power, met on the schematic: 0.669905 mW (at most 1) at ss_1v71_0c_typ |
+| ss_1v71_85c | 0 | tail_code0_ua=210.59; tail_code31_ua=321.04; tail_lsb_ua=3.5627; fine_steps_up=4.9928; fine_steps_down=3.4805; bias_power_mw=0.67862; bias_powerdown_ua=0.0017139; lp_rise0=1.8109e-08; tap_rise0=2.1089e-08; lp_fall0=2.2114e-08; tap_fall0=2.5093e-08; line_delay_code0_ns=2.9795; lp_rise31=1.7707e-08; tap_rise31=1.9547e-08; lp_fall31=2.171e-08; tap_fall31=2.3549e-08; line_delay_code31_ns=1.8395<br>row fine_range_up, met on the schematic: 4.992829 steps (at least 2.5) at ss_1v71_85c<br>row fine_range_down, met on the schematic: 3.480497 steps (at least 2.5) at ss_1v71_85c<br>row line_delay_code0, met on the schematic: 2.979495 ns (at least 0.5, at most 3.7) at ss_1v71_85c<br>row line_delay_code31, met on the schematic: 1.8395 ns (at least 0.5, at most 3.7) at ss_1v71_85c<br>row bias_power, met on the schematic: 0.678622 mW (at most 1) at ss_1v71_85c |
 
 ## converter
 
 | corner | exit | figures and rows |
 |---|---|---|
-| ff_1v71_85c | 1 | ring_ref_in=6.1272e-09; ring_ref_out=6.3907e-09; ring_tap_in=6.1272e-09; ring_tap_out=6.3907e-09; ring_edge=2.4944e-10; ring_edge_ps=249.44; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3161e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3161e-09; sharp_edge=8.0235e-11; sharp_edge_ps=80.235; converter_delay_ps=263.45; converter_skew_ps=1.774; trip=1.2821; converter_threshold_mv=-0.448<br>row converter_skew, missed on the schematic: 1.774 ps (at least -1.5, at most 1.5) at ff_1v71_85c |
-| ff_1v89_0c | 0 | ring_ref_in=6.1269e-09; ring_ref_out=6.3575e-09; ring_tap_in=6.1269e-09; ring_tap_out=6.3575e-09; ring_edge=2.4779e-10; ring_edge_ps=247.79; sharp_ref_in=6.0544e-09; sharp_ref_out=6.2854e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.2854e-09; sharp_edge=8.0211e-11; sharp_edge_ps=80.212; converter_delay_ps=230.64; converter_skew_ps=-0.306; trip=1.4171; converter_threshold_mv=-0.351<br>row converter_skew, met on the schematic: -0.306 ps (at least -1.5, at most 1.5) at ff_1v89_0c |
-| ff_1v89_85c_rchigh | 0 | ring_ref_in=6.1271e-09; ring_ref_out=6.3819e-09; ring_tap_in=6.1271e-09; ring_tap_out=6.3819e-09; ring_edge=2.4943e-10; ring_edge_ps=249.43; sharp_ref_in=6.0544e-09; sharp_ref_out=6.308e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.308e-09; sharp_edge=8.0232e-11; sharp_edge_ps=80.233; converter_delay_ps=254.82; converter_skew_ps=1.204; trip=1.4169; converter_threshold_mv=-0.553<br>row converter_skew, met on the schematic: 1.204 ps (at least -1.5, at most 1.5) at ff_1v89_85c_rchigh |
-| ss_1v71_0c_rclow | 0 | ring_ref_in=6.1269e-09; ring_ref_out=6.432e-09; ring_tap_in=6.1269e-09; ring_tap_out=6.432e-09; ring_edge=2.4711e-10; ring_edge_ps=247.11; sharp_ref_in=6.0544e-09; sharp_ref_out=6.36e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.36e-09; sharp_edge=8.0236e-11; sharp_edge_ps=80.236; converter_delay_ps=305.12; converter_skew_ps=-0.464; trip=1.283; converter_threshold_mv=0.544<br>row converter_skew, met on the schematic: -0.464 ps (at least -1.5, at most 1.5) at ss_1v71_0c_rclow |
-| ss_1v71_0c_typ | 0 | ring_ref_in=6.127e-09; ring_ref_out=6.442e-09; ring_tap_in=6.127e-09; ring_tap_out=6.442e-09; ring_edge=2.4804e-10; ring_edge_ps=248.04; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3696e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3696e-09; sharp_edge=8.0245e-11; sharp_edge_ps=80.245; converter_delay_ps=315.02; converter_skew_ps=-0.143; trip=1.2828; converter_threshold_mv=0.25<br>row converter_skew, met on the schematic: -0.143 ps (at least -1.5, at most 1.5) at ss_1v71_0c_typ |
-| ss_1v71_85c | 0 | ring_ref_in=6.1271e-09; ring_ref_out=6.435e-09; ring_tap_in=6.1271e-09; ring_tap_out=6.435e-09; ring_edge=2.4869e-10; ring_edge_ps=248.69; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3616e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3616e-09; sharp_edge=8.0258e-11; sharp_edge_ps=80.258; converter_delay_ps=307.94; converter_skew_ps=0.781; trip=1.2826; converter_threshold_mv=0.05<br>row converter_skew, met on the schematic: 0.781 ps (at least -1.5, at most 1.5) at ss_1v71_85c |
+| ff_1v71_85c | 0 | ring_ref_in=6.1274e-09; ring_ref_out=6.3833e-09; ring_tap_in=6.1274e-09; ring_tap_out=6.3833e-09; ring_edge=2.4963e-10; ring_edge_ps=249.63; sharp_ref_in=6.0545e-09; sharp_ref_out=6.3092e-09; sharp_tap_in=6.0545e-09; sharp_tap_out=6.3092e-09; sharp_edge=8.0245e-11; sharp_edge_ps=80.245; converter_delay_ps=255.91; converter_skew_ps=1.148; trip=1.282; converter_threshold_mv=-0.45<br>row converter_skew, met on the schematic: 1.148 ps (at least -1.5, at most 1.5) at ff_1v71_85c |
+| ff_1v89_0c | 0 | ring_ref_in=6.127e-09; ring_ref_out=6.3514e-09; ring_tap_in=6.127e-09; ring_tap_out=6.3514e-09; ring_edge=2.479e-10; ring_edge_ps=247.9; sharp_ref_in=6.0544e-09; sharp_ref_out=6.2789e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.2789e-09; sharp_edge=8.0219e-11; sharp_edge_ps=80.219; converter_delay_ps=224.34; converter_skew_ps=-0.15; trip=1.4171; converter_threshold_mv=-0.352<br>row converter_skew, met on the schematic: -0.15 ps (at least -1.5, at most 1.5) at ff_1v89_0c |
+| ff_1v89_85c_rchigh | 0 | ring_ref_in=6.1273e-09; ring_ref_out=6.3742e-09; ring_tap_in=6.1273e-09; ring_tap_out=6.3742e-09; ring_edge=2.4965e-10; ring_edge_ps=249.65; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3008e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3008e-09; sharp_edge=8.0246e-11; sharp_edge_ps=80.246; converter_delay_ps=246.92; converter_skew_ps=0.599; trip=1.4169; converter_threshold_mv=-0.555<br>row converter_skew, met on the schematic: 0.599 ps (at least -1.5, at most 1.5) at ff_1v89_85c_rchigh |
+| ss_1v71_0c_rclow | 0 | ring_ref_in=6.1271e-09; ring_ref_out=6.4264e-09; ring_tap_in=6.1271e-09; ring_tap_out=6.4264e-09; ring_edge=2.4716e-10; ring_edge_ps=247.16; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3537e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3537e-09; sharp_edge=8.0242e-11; sharp_edge_ps=80.242; converter_delay_ps=299.35; converter_skew_ps=0.042; trip=1.283; converter_threshold_mv=0.549<br>row converter_skew, met on the schematic: 0.042 ps (at least -1.5, at most 1.5) at ss_1v71_0c_rclow |
+| ss_1v71_0c_typ | 0 | ring_ref_in=6.1272e-09; ring_ref_out=6.4358e-09; ring_tap_in=6.1272e-09; ring_tap_out=6.4358e-09; ring_edge=2.4812e-10; ring_edge_ps=248.12; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3629e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3629e-09; sharp_edge=8.0257e-11; sharp_edge_ps=80.257; converter_delay_ps=308.61; converter_skew_ps=0.15; trip=1.2828; converter_threshold_mv=0.25<br>row converter_skew, met on the schematic: 0.15 ps (at least -1.5, at most 1.5) at ss_1v71_0c_typ |
+| ss_1v71_85c | 0 | ring_ref_in=6.1273e-09; ring_ref_out=6.4279e-09; ring_tap_in=6.1273e-09; ring_tap_out=6.4279e-09; ring_edge=2.4877e-10; ring_edge_ps=248.77; sharp_ref_in=6.0544e-09; sharp_ref_out=6.3545e-09; sharp_tap_in=6.0544e-09; sharp_tap_out=6.3545e-09; sharp_edge=8.0271e-11; sharp_edge_ps=80.271; converter_delay_ps=300.58; converter_skew_ps=0.552; trip=1.2826; converter_threshold_mv=0.05<br>row converter_skew, met on the schematic: 0.552 ps (at least -1.5, at most 1.5) at ss_1v71_85c |
 
 ## linearity
 
@@ -44,12 +44,12 @@ marks a run in which a row missed or a figure was not measured.
 
 | corner | exit | figures and rows |
 |---|---|---|
-| ff_1v71_85c | 0 | lead_1=8.1647e-08; lead_2=7.1693e-08; lead_3=7.146e-08; lead_4=1.71; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=7.198e-08; near_2=7.1688e-08; near_3=1.71; near_4=1.71; near_5=1.71; near_6=1.0741e-07; near_7=7.596e-08; near_8=7.082e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 124.21 ps (at most 200) at ff_1v71_85c<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ff_1v71_85c<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ff_1v71_85c |
-| ff_1v89_0c | 0 | lead_1=2.113e-08; lead_2=2.5118e-09; lead_3=3.2017e-09; lead_4=1.89; lead_5=1.89; lead_6=1.89; lead_7=1.89; lead_8=1.89; near_1=6.6634e-09; near_2=2.4919e-09; near_3=1.89; near_4=1.89; near_5=1.89; near_6=2.0039e-08; near_7=9.6407e-09; near_8=6.0928e-09; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 102.07 ps (at most 200) at ff_1v89_0c<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ff_1v89_0c<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ff_1v89_0c |
-| ff_1v89_85c_rchigh | 0 | lead_1=9.7011e-08; lead_2=8.6562e-08; lead_3=8.7663e-08; lead_4=1.89; lead_5=1.89; lead_6=1.89; lead_7=1.89; lead_8=1.89; near_1=8.781e-08; near_2=8.6552e-08; near_3=1.89; near_4=1.89; near_5=1.89; near_6=1.1218e-07; near_7=8.8755e-08; near_8=8.6864e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 107.59 ps (at most 200) at ff_1v89_85c_rchigh<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ff_1v89_85c_rchigh<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ff_1v89_85c_rchigh |
-| ss_1v71_0c_rclow | 0 | lead_1=8.993e-10; lead_2=1.6828e-09; lead_3=8.8703e-09; lead_4=4.3096e-09; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=4.5444e-09; near_2=1.7646e-09; near_3=1.71; near_4=1.71; near_5=1.71; near_6=1.8454e-07; near_7=1.1524e-08; near_8=8.3275e-09; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=0; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 158.63 ps (at most 200) at ss_1v71_0c_rclow<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_rclow<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_rclow |
-| ss_1v71_0c_typ | 0 | lead_1=1.6987e-09; lead_2=4.9763e-09; lead_3=4.2913e-09; lead_4=1.1041e-08; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=4.2902e-09; near_2=4.9917e-09; near_3=1.71; near_4=1.71; near_5=1.71; near_6=2.0136e-07; near_7=1.6389e-08; near_8=1.0259e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=0; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 158.64 ps (at most 200) at ss_1v71_0c_typ<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_typ<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_typ |
-| ss_1v71_85c | 0 | lead_1=1.4807e-08; lead_2=9.1921e-09; lead_3=1.1097e-08; lead_4=1.71; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=6.1181e-09; near_2=9.1794e-09; near_3=1.71; near_4=1.71; near_5=1.71; near_6=4.5893e-07; near_7=2.7329e-08; near_8=2.1323e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 166.23 ps (at most 200) at ss_1v71_85c<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ss_1v71_85c<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ss_1v71_85c |
+| ff_1v71_85c | 0 | lead_1=6.4067e-08; lead_2=7.0072e-08; lead_3=6.9584e-08; lead_4=1.71; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=7.0497e-08; near_2=7.0067e-08; near_3=1.71; near_4=1.71; near_5=1.71; near_6=1.0542e-07; near_7=7.8598e-08; near_8=7.0402e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 124.04 ps (at most 200) at ff_1v71_85c<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ff_1v71_85c<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ff_1v71_85c |
+| ff_1v89_0c | 0 | lead_1=-1.3252e-09; lead_2=6.0734e-09; lead_3=3.892e-09; lead_4=1.89; lead_5=1.89; lead_6=1.89; lead_7=1.89; lead_8=1.89; near_1=5.1371e-09; near_2=6.0862e-09; near_3=1.89; near_4=1.89; near_5=1.89; near_6=1.5482e-08; near_7=1.018e-08; near_8=6.1589e-09; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 102.3 ps (at most 200) at ff_1v89_0c<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ff_1v89_0c<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ff_1v89_0c |
+| ff_1v89_85c_rchigh | 0 | lead_1=7.4256e-08; lead_2=8.5816e-08; lead_3=8.4882e-08; lead_4=1.89; lead_5=1.89; lead_6=1.89; lead_7=1.89; lead_8=1.89; near_1=8.6462e-08; near_2=8.582e-08; near_3=1.89; near_4=1.89; near_5=1.89; near_6=1.1054e-07; near_7=8.8875e-08; near_8=8.6443e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 107.71 ps (at most 200) at ff_1v89_85c_rchigh<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ff_1v89_85c_rchigh<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ff_1v89_85c_rchigh |
+| ss_1v71_0c_rclow | 0 | lead_1=1.7977e-09; lead_2=4.0082e-09; lead_3=3.985e-09; lead_4=9.134e-09; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=4.2807e-09; near_2=4.084e-09; near_3=1.71; near_4=1.71; near_5=1.71; near_6=1.7377e-07; near_7=9.1217e-09; near_8=7.485e-09; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=0; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 158.72 ps (at most 200) at ss_1v71_0c_rclow<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_rclow<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_rclow |
+| ss_1v71_0c_typ | 0 | lead_1=8.1668e-09; lead_2=7.5844e-09; lead_3=4.8695e-09; lead_4=6.3671e-09; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=4.3084e-09; near_2=7.5624e-09; near_3=1.71; near_4=1.71; near_5=1.71; near_6=1.9614e-07; near_7=1.529e-08; near_8=9.5985e-09; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=0; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 158.71 ps (at most 200) at ss_1v71_0c_typ<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_typ<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ss_1v71_0c_typ |
+| ss_1v71_85c | 0 | lead_1=4.2691e-09; lead_2=5.795e-09; lead_3=1.3542e-08; lead_4=1.71; lead_5=1.71; lead_6=1.71; lead_7=1.71; lead_8=1.71; near_1=6.5917e-09; near_2=5.8016e-09; near_3=1.71; near_4=1.71; near_5=1.71; near_6=4.3043e-07; near_7=2.6104e-08; near_8=1.9054e-08; lead_behind1500=0; lead_behind100=0; lead_behind20=0; lead_aligned=1; lead_ahead20=1; lead_ahead100=1; lead_ahead1500=1; lead_ahead1700=1; near_behind1500=0; near_behind100=0; near_behind20=1; near_aligned=1; near_ahead20=1; near_ahead100=0 and 28 more<br>row pfd_reset, met on the schematic: 166.2 ps (at most 200) at ss_1v71_85c<br>row pfd_lead, met on the schematic: 1 pass (at least 1) at ss_1v71_85c<br>row pfd_near, met on the schematic: 1 pass (at least 1) at ss_1v71_85c |
 
 ## pump
 
@@ -77,20 +77,20 @@ marks a run in which a row missed or a figure was not measured.
 
 | corner | exit | figures and rows |
 |---|---|---|
-| ff_1v71_85c | 0 | replica_ugf=5.3034e+07; replica_phase_ugf=-94.916; replica_pm_deg=85.084; replica_ugf_mhz=53.034; ugf_ql=9.9126e+07; phase_ugf_ql=-104.35; dc_gain_ql=20.275; pm_ql=75.649; ugf_qm=1.441e+08; phase_ugf_qm=-112.72; dc_gain_qm=43.961; pm_qm=67.28; ugf_qt=1.3305e+08; phase_ugf_qt=-111.37; dc_gain_qt=33.891; pm_qt=68.634; ugf_bl=1.0362e+08; phase_ugf_bl=-112.74; dc_gain_bl=66.556; pm_bl=67.259; ugf_bm=1.5313e+08; phase_ugf_bm=-116.82; dc_gain_bm=71.102; pm_bm=63.179; ugf_bt=1.4683e+08; phase_ugf_bt=-116.86; dc_gain_bt=66.476; pm_bt=63.143; pump_pm_deg=63.143; pump_ugf_mhz=146.83 and 4 more<br>row replica_stability, met on the schematic: 85.08369 deg (at least 45) at ff_1v71_85c<br>row pump_stability, met on the schematic: 63.1432 deg (at least 45) at ff_1v71_85c<br>row unit_stability, met on the schematic: 66.7962 deg (at least 45) at ff_1v71_85c |
-| ff_1v89_0c | 0 | replica_ugf=7.2009e+07; replica_phase_ugf=-96.339; replica_pm_deg=83.661; replica_ugf_mhz=72.009; ugf_ql=1.079e+08; phase_ugf_ql=-104.94; dc_gain_ql=22.736; pm_ql=75.055; ugf_qm=1.815e+08; phase_ugf_qm=-115.53; dc_gain_qm=50.339; pm_qm=64.469; ugf_qt=1.5316e+08; phase_ugf_qt=-113.76; dc_gain_qt=47.218; pm_qt=66.24; ugf_bl=1.1488e+08; phase_ugf_bl=-113.4; dc_gain_bl=75.692; pm_bl=66.596; ugf_bm=1.8792e+08; phase_ugf_bm=-119.13; dc_gain_bm=82.563; pm_bm=60.87; ugf_bt=1.638e+08; phase_ugf_bt=-118.01; dc_gain_bt=77.045; pm_bt=61.99; pump_pm_deg=60.87; pump_ugf_mhz=187.92 and 4 more<br>row replica_stability, met on the schematic: 83.66096 deg (at least 45) at ff_1v89_0c<br>row pump_stability, met on the schematic: 60.8699 deg (at least 45) at ff_1v89_0c<br>row unit_stability, met on the schematic: 63.3107 deg (at least 45) at ff_1v89_0c |
-| ff_1v89_85c_rchigh | 0 | replica_ugf=4.119e+07; replica_phase_ugf=-93.58; replica_pm_deg=86.42; replica_ugf_mhz=41.19; ugf_ql=9.4216e+07; phase_ugf_ql=-103.26; dc_gain_ql=20.037; pm_ql=76.737; ugf_qm=1.3656e+08; phase_ugf_qm=-110.91; dc_gain_qm=40.391; pm_qm=69.089; ugf_qt=1.3215e+08; phase_ugf_qt=-110.98; dc_gain_qt=40.861; pm_qt=69.021; ugf_bl=9.8864e+07; phase_ugf_bl=-111.76; dc_gain_bl=69.202; pm_bl=68.236; ugf_bm=1.4663e+08; phase_ugf_bm=-115.75; dc_gain_bm=75.557; pm_bm=64.25; ugf_bt=1.4686e+08; phase_ugf_bt=-115.8; dc_gain_bt=69.838; pm_bt=64.203; pump_pm_deg=64.203; pump_ugf_mhz=146.86 and 4 more<br>row replica_stability, met on the schematic: 86.41981 deg (at least 45) at ff_1v89_85c_rchigh<br>row pump_stability, met on the schematic: 64.2032 deg (at least 45) at ff_1v89_85c_rchigh<br>row unit_stability, met on the schematic: 66.0987 deg (at least 45) at ff_1v89_85c_rchigh |
-| ss_1v71_0c_rclow | 0 | replica_ugf=1.6268e+08; replica_phase_ugf=-106.72; replica_pm_deg=73.275; replica_ugf_mhz=162.68; ugf_ql=1.1044e+08; phase_ugf_ql=-109.3; dc_gain_ql=26.487; pm_ql=70.696; ugf_qm=1.4207e+08; phase_ugf_qm=-114.06; dc_gain_qm=57.92; pm_qm=65.945; ugf_qt=1.0902e+08; phase_ugf_qt=-99.983; dc_gain_qt=35.744; pm_qt=80.017; ugf_bl=1.1579e+08; phase_ugf_bl=-116.92; dc_gain_bl=82.823; pm_bl=63.08; ugf_bm=1.3664e+08; phase_ugf_bm=-116.54; dc_gain_bm=85.96; pm_bm=63.462; ugf_bt=1.1925e+08; phase_ugf_bt=-104.19; dc_gain_bt=82.53; pm_bt=75.814; pump_pm_deg=63.08; pump_ugf_mhz=115.79 and 4 more<br>row replica_stability, met on the schematic: 73.2751 deg (at least 45) at ss_1v71_0c_rclow<br>row pump_stability, met on the schematic: 63.0796 deg (at least 45) at ss_1v71_0c_rclow<br>row unit_stability, met on the schematic: 68.4502 deg (at least 45) at ss_1v71_0c_rclow |
-| ss_1v71_0c_typ | 0 | replica_ugf=1.5905e+08; replica_phase_ugf=-108.62; replica_pm_deg=71.382; replica_ugf_mhz=159.05; ugf_ql=1.0114e+08; phase_ugf_ql=-107.75; dc_gain_ql=26.487; pm_ql=72.246; ugf_qm=1.3158e+08; phase_ugf_qm=-112.74; dc_gain_qm=57.92; pm_qm=67.256; ugf_qt=9.9628e+07; phase_ugf_qt=-99.306; dc_gain_qt=35.744; pm_qt=80.694; ugf_bl=1.0584e+08; phase_ugf_bl=-115.09; dc_gain_bl=82.823; pm_bl=64.91; ugf_bm=1.2591e+08; phase_ugf_bm=-115.26; dc_gain_bm=85.959; pm_bm=64.74; ugf_bt=1.0848e+08; phase_ugf_bt=-103.29; dc_gain_bt=82.53; pm_bt=76.707; pump_pm_deg=64.74; pump_ugf_mhz=125.91 and 4 more<br>row replica_stability, met on the schematic: 71.382 deg (at least 45) at ss_1v71_0c_typ<br>row pump_stability, met on the schematic: 64.7404 deg (at least 45) at ss_1v71_0c_typ<br>row unit_stability, met on the schematic: 68.1998 deg (at least 45) at ss_1v71_0c_typ |
-| ss_1v71_85c | 0 | replica_ugf=8.5729e+07; replica_phase_ugf=-99.322; replica_pm_deg=80.678; replica_ugf_mhz=85.729; ugf_ql=9.5718e+07; phase_ugf_ql=-105.71; dc_gain_ql=18.831; pm_ql=74.291; ugf_qm=1.4188e+08; phase_ugf_qm=-115.63; dc_gain_qm=49.2; pm_qm=64.367; ugf_qt=1.0612e+08; phase_ugf_qt=-108.79; dc_gain_qt=29.524; pm_qt=71.214; ugf_bl=1e+08; phase_ugf_bl=-114.42; dc_gain_bl=73.794; pm_bl=65.583; ugf_bm=1.4197e+08; phase_ugf_bm=-118.48; dc_gain_bm=79.093; pm_bm=61.517; ugf_bt=1.1438e+08; phase_ugf_bt=-114.34; dc_gain_bt=73.439; pm_bt=65.665; pump_pm_deg=61.517; pump_ugf_mhz=141.97 and 4 more<br>row replica_stability, met on the schematic: 80.67778 deg (at least 45) at ss_1v71_85c<br>row pump_stability, met on the schematic: 61.5172 deg (at least 45) at ss_1v71_85c<br>row unit_stability, met on the schematic: 69.9464 deg (at least 45) at ss_1v71_85c |
+| ff_1v71_85c | 0 | replica_ugf=5.6003e+07; replica_phase_ugf=-95.163; replica_pm_deg=84.837; replica_ugf_mhz=56.003; ugf_ql=9.9126e+07; phase_ugf_ql=-104.35; dc_gain_ql=20.275; pm_ql=75.649; ugf_qm=1.441e+08; phase_ugf_qm=-112.72; dc_gain_qm=43.961; pm_qm=67.28; ugf_qt=1.3305e+08; phase_ugf_qt=-111.37; dc_gain_qt=33.891; pm_qt=68.634; ugf_bl=1.0362e+08; phase_ugf_bl=-112.74; dc_gain_bl=66.556; pm_bl=67.259; ugf_bm=1.5313e+08; phase_ugf_bm=-116.82; dc_gain_bm=71.102; pm_bm=63.179; ugf_bt=1.4683e+08; phase_ugf_bt=-116.86; dc_gain_bt=66.476; pm_bt=63.143; pump_pm_deg=63.143; pump_ugf_mhz=146.83 and 4 more<br>row replica_stability, met on the schematic: 84.83715 deg (at least 45) at ff_1v71_85c<br>row pump_stability, met on the schematic: 63.1432 deg (at least 45) at ff_1v71_85c<br>row unit_stability, met on the schematic: 67.2414 deg (at least 45) at ff_1v71_85c |
+| ff_1v89_0c | 0 | replica_ugf=7.4761e+07; replica_phase_ugf=-96.442; replica_pm_deg=83.558; replica_ugf_mhz=74.761; ugf_ql=1.079e+08; phase_ugf_ql=-104.94; dc_gain_ql=22.736; pm_ql=75.055; ugf_qm=1.815e+08; phase_ugf_qm=-115.53; dc_gain_qm=50.339; pm_qm=64.469; ugf_qt=1.5316e+08; phase_ugf_qt=-113.76; dc_gain_qt=47.218; pm_qt=66.24; ugf_bl=1.1488e+08; phase_ugf_bl=-113.4; dc_gain_bl=75.692; pm_bl=66.596; ugf_bm=1.8792e+08; phase_ugf_bm=-119.13; dc_gain_bm=82.563; pm_bm=60.87; ugf_bt=1.638e+08; phase_ugf_bt=-118.01; dc_gain_bt=77.045; pm_bt=61.99; pump_pm_deg=60.87; pump_ugf_mhz=187.92 and 4 more<br>row replica_stability, met on the schematic: 83.55791 deg (at least 45) at ff_1v89_0c<br>row pump_stability, met on the schematic: 60.8699 deg (at least 45) at ff_1v89_0c<br>row unit_stability, met on the schematic: 63.8433 deg (at least 45) at ff_1v89_0c |
+| ff_1v89_85c_rchigh | 0 | replica_ugf=4.5374e+07; replica_phase_ugf=-94.048; replica_pm_deg=85.952; replica_ugf_mhz=45.374; ugf_ql=9.4216e+07; phase_ugf_ql=-103.26; dc_gain_ql=20.037; pm_ql=76.737; ugf_qm=1.3656e+08; phase_ugf_qm=-110.91; dc_gain_qm=40.391; pm_qm=69.089; ugf_qt=1.3215e+08; phase_ugf_qt=-110.98; dc_gain_qt=40.861; pm_qt=69.021; ugf_bl=9.8864e+07; phase_ugf_bl=-111.76; dc_gain_bl=69.202; pm_bl=68.236; ugf_bm=1.4663e+08; phase_ugf_bm=-115.75; dc_gain_bm=75.557; pm_bm=64.25; ugf_bt=1.4686e+08; phase_ugf_bt=-115.8; dc_gain_bt=69.838; pm_bt=64.203; pump_pm_deg=64.203; pump_ugf_mhz=146.86 and 4 more<br>row replica_stability, met on the schematic: 85.95182 deg (at least 45) at ff_1v89_85c_rchigh<br>row pump_stability, met on the schematic: 64.2032 deg (at least 45) at ff_1v89_85c_rchigh<br>row unit_stability, met on the schematic: 66.5509 deg (at least 45) at ff_1v89_85c_rchigh |
+| ss_1v71_0c_rclow | 0 | replica_ugf=1.492e+08; replica_phase_ugf=-96.848; replica_pm_deg=83.152; replica_ugf_mhz=149.2; ugf_ql=1.1044e+08; phase_ugf_ql=-109.3; dc_gain_ql=26.487; pm_ql=70.696; ugf_qm=1.4207e+08; phase_ugf_qm=-114.06; dc_gain_qm=57.92; pm_qm=65.945; ugf_qt=1.0902e+08; phase_ugf_qt=-99.983; dc_gain_qt=35.744; pm_qt=80.017; ugf_bl=1.1579e+08; phase_ugf_bl=-116.92; dc_gain_bl=82.823; pm_bl=63.08; ugf_bm=1.3664e+08; phase_ugf_bm=-116.54; dc_gain_bm=85.96; pm_bm=63.462; ugf_bt=1.1925e+08; phase_ugf_bt=-104.19; dc_gain_bt=82.53; pm_bt=75.814; pump_pm_deg=63.08; pump_ugf_mhz=115.79 and 4 more<br>row replica_stability, met on the schematic: 83.15161 deg (at least 45) at ss_1v71_0c_rclow<br>row pump_stability, met on the schematic: 63.0796 deg (at least 45) at ss_1v71_0c_rclow<br>row unit_stability, met on the schematic: 68.9323 deg (at least 45) at ss_1v71_0c_rclow |
+| ss_1v71_0c_typ | 0 | replica_ugf=1.5343e+08; replica_phase_ugf=-106.49; replica_pm_deg=73.514; replica_ugf_mhz=153.43; ugf_ql=1.0114e+08; phase_ugf_ql=-107.75; dc_gain_ql=26.487; pm_ql=72.246; ugf_qm=1.3158e+08; phase_ugf_qm=-112.74; dc_gain_qm=57.92; pm_qm=67.256; ugf_qt=9.9628e+07; phase_ugf_qt=-99.306; dc_gain_qt=35.744; pm_qt=80.694; ugf_bl=1.0584e+08; phase_ugf_bl=-115.09; dc_gain_bl=82.823; pm_bl=64.91; ugf_bm=1.2591e+08; phase_ugf_bm=-115.26; dc_gain_bm=85.959; pm_bm=64.74; ugf_bt=1.0848e+08; phase_ugf_bt=-103.29; dc_gain_bt=82.53; pm_bt=76.707; pump_pm_deg=64.74; pump_ugf_mhz=125.91 and 4 more<br>row replica_stability, met on the schematic: 73.5137 deg (at least 45) at ss_1v71_0c_typ<br>row pump_stability, met on the schematic: 64.7404 deg (at least 45) at ss_1v71_0c_typ<br>row unit_stability, met on the schematic: 68.6523 deg (at least 45) at ss_1v71_0c_typ |
+| ss_1v71_85c | 0 | replica_ugf=8.6122e+07; replica_phase_ugf=-99.11; replica_pm_deg=80.89; replica_ugf_mhz=86.122; ugf_ql=9.5718e+07; phase_ugf_ql=-105.71; dc_gain_ql=18.831; pm_ql=74.291; ugf_qm=1.4188e+08; phase_ugf_qm=-115.63; dc_gain_qm=49.2; pm_qm=64.367; ugf_qt=1.0612e+08; phase_ugf_qt=-108.79; dc_gain_qt=29.524; pm_qt=71.214; ugf_bl=1e+08; phase_ugf_bl=-114.42; dc_gain_bl=73.794; pm_bl=65.583; ugf_bm=1.4197e+08; phase_ugf_bm=-118.48; dc_gain_bm=79.093; pm_bm=61.517; ugf_bt=1.1438e+08; phase_ugf_bt=-114.34; dc_gain_bt=73.439; pm_bt=65.665; pump_pm_deg=61.517; pump_ugf_mhz=141.97 and 4 more<br>row replica_stability, met on the schematic: 80.88981 deg (at least 45) at ss_1v71_85c<br>row pump_stability, met on the schematic: 61.5172 deg (at least 45) at ss_1v71_85c<br>row unit_stability, met on the schematic: 70.3545 deg (at least 45) at ss_1v71_85c |
 
 ## startup
 
 | corner | exit | figures and rows |
 |---|---|---|
-| ff_1v71_85c | 0 | settle_ns=41.221; dac_step_settle_ns=3.8127<br>row startup, met on the schematic: 41.2209 ns (at most 150) at ff_1v71_85c<br>row dac_step, met on the schematic: 3.81271 ns (at most 12) at ff_1v71_85c<br>row startup_wait, met on the schematic: 41.2209 ns (at most 70) at ff_1v71_85c |
-| ff_1v89_0c | 0 | settle_ns=35.19; dac_step_settle_ns=0.083246<br>row startup, met on the schematic: 35.1898 ns (at most 150) at ff_1v89_0c<br>row dac_step, met on the schematic: 0.0832458 ns (at most 12) at ff_1v89_0c<br>row startup_wait, met on the schematic: 35.1898 ns (at most 70) at ff_1v89_0c |
-| ff_1v89_85c_rchigh | 0 | settle_ns=45.994; dac_step_settle_ns=3.2119<br>row startup, met on the schematic: 45.9939 ns (at most 150) at ff_1v89_85c_rchigh<br>row dac_step, met on the schematic: 3.21186 ns (at most 12) at ff_1v89_85c_rchigh<br>row startup_wait, met on the schematic: 45.9939 ns (at most 70) at ff_1v89_85c_rchigh |
-| ss_1v71_0c_rclow | 0 | settle_ns=52.081; dac_step_settle_ns=1.6643<br>row startup, met on the schematic: 52.0814 ns (at most 150) at ss_1v71_0c_rclow<br>row dac_step, met on the schematic: 1.66432 ns (at most 12) at ss_1v71_0c_rclow<br>row startup_wait, met on the schematic: 52.0814 ns (at most 70) at ss_1v71_0c_rclow |
-| ss_1v71_0c_typ | 0 | settle_ns=50.517; dac_step_settle_ns=2.0611<br>row startup, met on the schematic: 50.5171 ns (at most 150) at ss_1v71_0c_typ<br>row dac_step, met on the schematic: 2.06111 ns (at most 12) at ss_1v71_0c_typ<br>row startup_wait, met on the schematic: 50.5171 ns (at most 70) at ss_1v71_0c_typ |
-| ss_1v71_85c | 0 | settle_ns=46.481; dac_step_settle_ns=0.085924<br>row startup, met on the schematic: 46.4813 ns (at most 150) at ss_1v71_85c<br>row dac_step, met on the schematic: 0.0859244 ns (at most 12) at ss_1v71_85c<br>row startup_wait, met on the schematic: 46.4813 ns (at most 70) at ss_1v71_85c |
+| ff_1v71_85c | 0 | settle_ns=40.383; dac_step_settle_ns=4.1143<br>row startup, met on the schematic: 40.3826 ns (at most 150) at ff_1v71_85c<br>row dac_step, met on the schematic: 4.11432 ns (at most 12) at ff_1v71_85c<br>row startup_wait, met on the schematic: 40.3826 ns (at most 70) at ff_1v71_85c |
+| ff_1v89_0c | 0 | settle_ns=34.792; dac_step_settle_ns=0.039678<br>row startup, met on the schematic: 34.7916 ns (at most 150) at ff_1v89_0c<br>row dac_step, met on the schematic: 0.0396777 ns (at most 12) at ff_1v89_0c<br>row startup_wait, met on the schematic: 34.7916 ns (at most 70) at ff_1v89_0c |
+| ff_1v89_85c_rchigh | 0 | settle_ns=45.467; dac_step_settle_ns=3.6141<br>row startup, met on the schematic: 45.4665 ns (at most 150) at ff_1v89_85c_rchigh<br>row dac_step, met on the schematic: 3.61415 ns (at most 12) at ff_1v89_85c_rchigh<br>row startup_wait, met on the schematic: 45.4665 ns (at most 70) at ff_1v89_85c_rchigh |
+| ss_1v71_0c_rclow | 0 | settle_ns=51.82; dac_step_settle_ns=0.16674<br>row startup, met on the schematic: 51.8199 ns (at most 150) at ss_1v71_0c_rclow<br>row dac_step, met on the schematic: 0.166737 ns (at most 12) at ss_1v71_0c_rclow<br>row startup_wait, met on the schematic: 51.8199 ns (at most 70) at ss_1v71_0c_rclow |
+| ss_1v71_0c_typ | 0 | settle_ns=49.938; dac_step_settle_ns=0.66195<br>row startup, met on the schematic: 49.9381 ns (at most 150) at ss_1v71_0c_typ<br>row dac_step, met on the schematic: 0.661953 ns (at most 12) at ss_1v71_0c_typ<br>row startup_wait, met on the schematic: 49.9381 ns (at most 70) at ss_1v71_0c_typ |
+| ss_1v71_85c | 0 | settle_ns=46.168; dac_step_settle_ns=0.71736<br>row startup, met on the schematic: 46.1683 ns (at most 150) at ss_1v71_85c<br>row dac_step, met on the schematic: 0.717362 ns (at most 12) at ss_1v71_85c<br>row startup_wait, met on the schematic: 46.1683 ns (at most 70) at ss_1v71_85c |
