@@ -49,75 +49,77 @@ layout/rt_core.tcl draws one delay cell from the kit's Magic device generators a
 
 ## Results
 
-The figures below come from one `signoff run` of signoff/rimtimer.toml in a clean clone (`bash .ci/run` on the commit that brought in the drawn core, the preamplified slices and the new bias DAC). The whole-circuit benches (lock, transfer, linearity, hitphase, hittrain, powerdown) simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. The ten fixed-seed samples at tt gave tap-to-tap intervals from 47.3 to 81.2 ps. No figure comes from the real-number model, which does not exist yet. That run ended in SIGNOFF FAIL: the two missed rows below were not yet on the pending list, and the patch of the planted hit-gate fault no longer applied to the changed slice array. Both were mended after it, and the whole sign-off has not been run again since.
+The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 3051c7d, which ran `signoff run` on both configurations. The whole-circuit benches (lock, transfer, linearity, hitphase, hittrain, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
+
+That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the seventh mismatch sample stopped the linearity bench, because one slice decided in swapped order at two neighbouring ramp levels, so that sample printed no figure and the interval mismatch rows had a run without a value. The offset reading was mended afterwards (see the design failures) and checked on the saved ramp tables of all ten samples of that run, but the whole sign-off has not been run again since. signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
 
 | row | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
-| lock_time | 345.8 ns | 345.9 ns | 345.7 ns |
-| phase_error | -3.938 ps | -38.8 ps | -0.4349 ps |
-| ring_frequency | 248.5 MHz | 246.8 MHz | 248 MHz |
-| conversion | 0.5853 LSB | 0.6452 LSB | 0.5314 LSB |
-| transfer_codes | 1 codes |  |  |
-| interval_min | 51.02 ps | 51.58 ps | 50.12 ps |
-| interval_max | 76.45 ps | 80.79 ps | 76.94 ps |
-| power | 17.5 mW |  |  |
-| powerdown |  |  | 1.632 uA |
-| replica_stability | 81.33 deg | 71.26 deg | 85.1 deg |
-| pump_stability | 60.31 deg | 65.94 deg | 60.76 deg |
-| startup | 37.34 ns | 45.61 ns | 32.78 ns |
-| jitter | 1.657 ps rms | 1.102 ps rms | 1.232 ps rms |
-| logic_reset | 0 outputs |  |  |
-| flow_setup | 0.188 ns |  |  |
-| flow_hold | 0.117 ns |  |  |
-| flow_violations | 0 violations |  |  |
-| divider_frequency | 250 MHz | 250 MHz | 250 MHz |
-| reference_delay | 2.01 ns | 2.018 ns | 2.01 ns |
-| lock_bubbles | 0 bits | 0 bits | 0 bits |
-| dac_step | 0.6613 ns | 2.265 ns | 3.01 ns |
-| pfd_reset | 125.6 ps | 158.6 ps | 107.5 ps |
-| converter_skew | 0.074 ps | 0.082 ps | 0.455 ps |
-| pump_mismatch | 1.227 % | 0.8511 % | 1.261 % |
-| pfd_lead | 1 pass | 1 pass | 1 pass |
-| pfd_near | 1 pass | 1 pass | 1 pass |
-| slice_decisions | 0 errors | 0 errors | 0 errors |
-| hit_load | 0.03395 % | 0.03422 % | 0.03685 % |
-| search_code | 25 code | 24 code | 17 code |
-| fine_range_up | 5.475 steps | 5.051 steps | 5.196 steps |
-| fine_range_down | 4.308 steps | 3.399 steps | 5.099 steps |
-| line_delay_code0 | 3.308 ns | 3.684 ns | 2.61 ns |
-| line_delay_code31 | 1.783 ns | 1.97 ns | 1.537 ns |
-| unit_stability | 65.27 deg | 68.7 deg | 62.98 deg |
-| startup_wait | 37.34 ns | 45.61 ns | 32.78 ns |
-| bias_power | 0.7106 mW | 0.558 mW | 0.9229 mW |
-| hit_phase_loss | 2.854 ps | 2.982 ps | -5.132 ps |
-| hit_train_period | -0.02933 % | 0.05142 % | -0.1974 % |
+| lock_time | 281.8 ns (schematic) | 281.9 ns (schematic) | 281.7 ns (schematic) |
+| phase_error | -3.499 ps (schematic) | -4.134 ps (schematic) | 14.42 ps (schematic) |
+| ring_frequency | 251.8 MHz (schematic) | 248.9 MHz (schematic) | 250.8 MHz (schematic) |
+| conversion | 0.6298 LSB (schematic) | 0.4976 LSB (schematic) | 0.6098 LSB (schematic) |
+| transfer_codes | 9 codes (schematic) |  |  |
+| interval_min | 50.29 ps (schematic) | 50.9 ps (schematic) | 50.15 ps (schematic) |
+| interval_max | 75.02 ps (schematic) | 75.58 ps (schematic) | 74.33 ps (schematic) |
+| power | 17.77 mW (schematic) |  |  |
+| powerdown |  |  | 1.632 uA (schematic) |
+| replica_stability | 81.33 deg (schematic) | 72.1 deg (schematic) | 84.86 deg (schematic) |
+| pump_stability | 60.31 deg (schematic) | 65.94 deg (schematic) | 60.76 deg (schematic) |
+| startup | 36.73 ns (schematic) | 45.57 ns (schematic) | 31.85 ns (schematic) |
+| jitter | 1.657 ps rms (schematic) | 1.102 ps rms (schematic) | 1.233 ps rms (schematic) |
+| logic_reset | 0 outputs (configured) |  |  |
+| flow_setup | 0.139 ns (configured) |  |  |
+| flow_hold | 0.085 ns (configured) |  |  |
+| flow_violations | 0 violations (configured) |  |  |
+| divider_frequency | 250 MHz (schematic) | 250 MHz (schematic) | 250 MHz (schematic) |
+| reference_delay | 2.009 ns (schematic) | 2.019 ns (schematic) | 2.01 ns (schematic) |
+| lock_bubbles | 0 bits (schematic) | 0 bits (schematic) | 0 bits (schematic) |
+| dac_step | 0.08389 ns (schematic) | 1.062 ns (schematic) | 3.41 ns (schematic) |
+| pfd_reset | 125.6 ps (schematic) | 158.7 ps (schematic) | 107.7 ps (schematic) |
+| converter_skew | 0.163 ps (schematic) | 0.172 ps (schematic) | 0.323 ps (schematic) |
+| pump_mismatch | 1.227 % (schematic) | 0.8511 % (schematic) | 1.261 % (schematic) |
+| pfd_lead | 1 pass (schematic) | 1 pass (schematic) | 1 pass (schematic) |
+| pfd_near | 1 pass (schematic) | 1 pass (schematic) | 1 pass (schematic) |
+| slice_decisions | 0 errors (schematic) | 0 errors (schematic) | 0 errors (schematic) |
+| hit_load | 0.03395 % (schematic) | 0.03422 % (schematic) | 0.03685 % (schematic) |
+| search_code | 23 code (schematic) | 22 code (schematic) | 13 code (schematic) |
+| fine_range_up | 5.469 steps (schematic) | 5.043 steps (schematic) | 5.183 steps (schematic) |
+| fine_range_down | 4.306 steps (schematic) | 3.397 steps (schematic) | 5.093 steps (schematic) |
+| line_delay_code0 | 2.678 ns (schematic) | 2.97 ns (schematic) | 2.286 ns (schematic) |
+| line_delay_code31 | 1.607 ns (schematic) | 1.782 ns (schematic) | 1.379 ns (schematic) |
+| unit_stability | 65.75 deg (schematic) | 69.12 deg (schematic) | 63.48 deg (schematic) |
+| startup_wait | 36.73 ns (schematic) | 45.57 ns (schematic) | 31.85 ns (schematic) |
+| bias_power | 0.7575 mW (schematic) | 0.5966 mW (schematic) | 0.9794 mW (schematic) |
+| hit_phase_loss | 4.145 ps (schematic) | 2.013 ps (schematic) | 4.35 ps (schematic) |
+| hit_train_period | -0.03161 % (schematic) | -0.0127 % (schematic) | -0.1586 % (schematic) |
 
-The core's own configuration (signoff/rimtimer_core.toml, extracted core alone, run in the project tree from the same commit) gives a ring frequency of 248.5 MHz at tt and 242.9 MHz at ss_1v71_0c with the line trimmed to one bench clock period, ring-to-line delay ratios of 1.006 and 1.029, and ring_follow of 0.92 and 1.55. DRC (Magic and the kit's KLayout deck), LVS (417 devices, 50 ports) and extraction (2,648 fF of wiring) pass.
+The ten fixed-seed samples at tt gave tap-to-tap intervals from 46.4 to 49.3 ps (shortest) and 76.8 to 81.7 ps (longest), all within 37.5 to 87.5 ps, searched codes from 19 to 26, slice offsets of 11.3 to 14.4 mV rms and at most 26 to 42 mV (18 to 27 ps through the node slopes) in the nine samples whose ramp run finished, and a hit skew across the array of at most 3.2 ps.
 
-Two locked rows miss and stand in signoff/pending with their figures. The static phase error at ss_1v71_0c is -38.8 ps: the start-up search ends at code 30 there, 6 codes above the line search of the command benches, and the loop then holds tap 8 39 ps early. The transfer run at tt stimulated all 64 codes through the ring's own phase, but code 48 never appeared. The DNL, model agreement and logic bench rows wait for the real-number model. The ring jitter estimate meets its stretch goal at every corner.
+The core's own configuration (extracted core alone) gives ring frequencies of 252.0, 250.2 and 251.1 MHz at tt, ss_1v71_0c and ff_1v89_85c with the line trimmed to one bench clock period, and ring_follow of 0.96, 1.30 and 0.93. DRC (Magic and the kit's KLayout deck), LVS and extraction pass, and the planted layout fault is caught by LVS. The drawn core's area is 114,050 um².
 
-The hit rows show the preamplified slice at work: an isolated 1 ns hit moves the ring's phase by at most 5.1 ps, and a 125 MHz hit train changes the ring period by at most 0.197 % (at ff_1v89_85c, against the 0.2 % row). The searched code lies between 17 and 25 at the three corners on the extracted core. The crossing runs outside sign-off (doc/crossings.md) record the misses there: the converter skew at ff, 1.71 V and 85 C (1.77 ps), and the searched code of 31 at ss, 1.71 V and 85 C and at ff, 1.89 V and 85 C with res and cap high, so the DAC needs recentring for the drawn core. Both are listed.
+Two locked rows miss and stand in signoff/pending with their figures. The transfer run at tt missed 9 codes: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because a cell's delay there grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (-3.5, -4.1 and 14.4 ps), with little margin at ff_1v89_85c, where the loop's limit cycle of about 8 compares leaves the mean close to the row. The ring jitter estimate meets its stretch goal at every corner.
 
-The drawn core passes DRC in Magic and in the kit's KLayout deck, and LVS matches 417 devices and 50 ports. Its area is 97,100 um², most of it the bias row, where every DAC source is a separate finger with its own well tap.
+The crossing runs outside sign-off are recorded in doc/crossings.md.
 
 ## CPU time
 
-Each run uses one thread. The figures are the wall minutes of each run in the sign-off run above, on an 8-core machine that ran five to nine such runs at once, so they stand close to CPU minutes.
+Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above, sampled every 15 s from the process table, on an 8-core machine that ran eight such runs at once. The tclsh and signoff processes around them add a few seconds a run.
 
 | bench | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
-| lock (whole circuit from power-down, 16 quiet compares, 32 hits) | 37 | 37 | 39 |
-| transfer (operating point, 100 hits, power window) | 31 | | |
-| linearity (operating point, node crossings) | 8 | 8 | 10 |
-| linearity, ten fixed-seed samples at tt | 9 to 12 each, 103 in all | | |
-| hitphase | 16 | 8 | 16 |
-| hittrain | 7 | 8 | about 20 |
-| core (configuration of kind analog) | about 18 | about 18 | about 18 |
-| powerdown, and the same under the planted hit-gate fault | | | 5 and 5 |
-| stability, startup, bias, jitter, pfd, converter, pump, slice | under 3 each (converter up to 9 on the loaded machine) | | |
-| logic, flow | 0.1 and 4 | | |
+| lock (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 34 | 34 | 36 |
+| transfer (operating point, 100 hits, power window) | 39 | | |
+| linearity (operating point, node crossings) | 7 | 9 | 8 |
+| linearity, ten fixed-seed samples at tt, with the offset ramp run | 10 to 11 each, 106 in all | | |
+| hitphase | 15 | 16 | 15 |
+| hittrain | 17 | 18 | 17 |
+| core (configuration of kind analog) | 10 | 10 | 10 |
+| powerdown, and the same under the planted hit-gate fault | | | 5 and 6 |
+| stability, startup, bias, jitter, pfd, converter, pump, slice | under 3 each (converter 3 to 7) | | |
+| flow (OpenROAD) | 4 | | |
 
-One sign-off run of both configurations sums to about 480 CPU-minutes, and the lock bench alone to 37 to 39 a corner. Both miss the budget of 180 CPU-minutes in all and 30 for any run, so a sign-off run takes about 80 minutes on eight cores and would not finish within CI's 120 minutes on two. `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
+One sign-off run of both configurations sums to about 450 CPU-minutes, and the sign-off run above took 84 minutes on eight cores. Both miss the budget of 180 CPU-minutes in all, and the lock and transfer benches each exceed 30 minutes for a single run, so a sign-off run would not finish within CI's 120 minutes on two cores. `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
 
 ## Use
 
