@@ -51,7 +51,7 @@ layout/rt_core.tcl draws one delay cell from the kit's Magic device generators a
 
 The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 3051c7d, which ran `signoff run` on both configurations. The whole-circuit benches (lock, transfer, linearity, hitphase, hittrain, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
 
-That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the seventh mismatch sample stopped the linearity bench, because one slice decided in swapped order at two neighbouring ramp levels, so that sample printed no figure and the interval mismatch rows had a run without a value. The offset reading was mended afterwards (see the design failures) and checked on the saved ramp tables of all ten samples of that run, but the whole sign-off has not been run again since. signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
+That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the seventh mismatch sample stopped the linearity bench, because one slice decided in swapped order at two neighbouring ramp levels, so that sample printed no figure and the interval mismatch rows had a run without a value. The offset reading was mended afterwards (see the design failures) and checked on the saved ramp tables of all ten samples of that run and by `signoff sim` of samples 1 to 7, but the whole sign-off has not been run again since. signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
 
 | row | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
@@ -94,7 +94,7 @@ That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the se
 | hit_phase_loss | 4.145 ps (schematic) | 2.013 ps (schematic) | 4.35 ps (schematic) |
 | hit_train_period | -0.03161 % (schematic) | -0.0127 % (schematic) | -0.1586 % (schematic) |
 
-The ten fixed-seed samples at tt gave tap-to-tap intervals from 46.4 to 49.3 ps (shortest) and 76.8 to 81.7 ps (longest), all within 37.5 to 87.5 ps, searched codes from 19 to 26, slice offsets of 11.3 to 14.4 mV rms and at most 26 to 42 mV (18 to 27 ps through the node slopes) in the nine samples whose ramp run finished, and a hit skew across the array of at most 3.2 ps.
+The ten fixed-seed samples at tt gave tap-to-tap intervals from 46.4 to 49.3 ps (shortest) and 76.8 to 81.7 ps (longest), all within 37.5 to 87.5 ps, searched codes from 19 to 26, slice offsets of 11.3 to 14.4 mV rms and at most 26 to 42 mV (18 to 27 ps through the node slopes) in the nine samples whose ramp run finished, and a hit skew across the array of at most 3.2 ps. After the mend, `signoff sim` of samples 1 to 7 in the project tree repeated the figures of samples 1 to 6 and gave 9.4 mV rms and 27.7 mV at most for sample 7.
 
 The core's own configuration (extracted core alone) gives ring frequencies of 252.0, 250.2 and 251.1 MHz at tt, ss_1v71_0c and ff_1v89_85c with the line trimmed to one bench clock period, and ring_follow of 0.96, 1.30 and 0.93. DRC (Magic and the kit's KLayout deck), LVS and extraction pass, and the planted layout fault is caught by LVS. The drawn core's area is 114,050 um².
 
