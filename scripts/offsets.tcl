@@ -39,23 +39,7 @@ proc ::rt::crossing_slopes {times values {edge rise} {level 0.0}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "slopes need two equal lists of at least two points"
     }
-    if {$edge ni {rise fall}} {
-        error "edge must be rise or fall"
-    }
-    set slopes {}
-    set previous_time [lindex $times 0]
-    set previous_value [expr {[lindex $values 0] - $level}]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set value [expr {$value - $level}]
-        set rising [expr {$previous_value < 0 && $value >= 0}]
-        set falling [expr {$previous_value > 0 && $value <= 0}]
-        if {($edge eq "rise" && $rising) || ($edge eq "fall" && $falling)} {
-            lappend slopes [expr {($value - $previous_value) / ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $slopes
+    return [lmap point [::rt::crossing_points $times $values $edge $level] {lindex $point 1}]
 }
 
 # Input offset of one slice from a ramp: the input difference where its decision flips, as the

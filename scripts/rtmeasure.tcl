@@ -53,8 +53,8 @@ proc ::rt::column {table name} {
     return [dict get $table $name]
 }
 
-# crossing times of a waveform through a level, by linear interpolation
-proc ::rt::crossings {times values {edge rise} {level 0.0}} {
+# time and slope of a waveform at each crossing through a level, by linear interpolation
+proc ::rt::crossing_points {times values {edge rise} {level 0.0}} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "crossings need two equal lists of at least two points"
     }
@@ -70,12 +70,18 @@ proc ::rt::crossings {times values {edge rise} {level 0.0}} {
         set falling [expr {$previous_value > 0 && $value <= 0}]
         if {($edge eq "rise" && $rising) || ($edge eq "fall" && $falling)} {
             set share [expr {$previous_value / ($previous_value - $value)}]
-            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+            lappend found [list [expr {$previous_time + $share * ($time - $previous_time)}] \
+                [expr {($value - $previous_value) / ($time - $previous_time)}]]
         }
         set previous_time $time
         set previous_value $value
     }
     return $found
+}
+
+# crossing times of a waveform through a level
+proc ::rt::crossings {times values {edge rise} {level 0.0}} {
+    return [lmap point [crossing_points $times $values $edge $level] {lindex $point 0}]
 }
 
 # circular thermometer: the start of the run of ones, fitted by least bubbles
