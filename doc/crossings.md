@@ -33,12 +33,12 @@ marks a run in which a row missed or a figure was not measured.
 
 | corner | exit | figures and rows |
 |---|---|---|
-| ff_1v71_85c | 0 | search_code=29; trim_vctrl_v=0.85868; ring_period_ns=4.0341; interval_min_ps=52.854; interval_max_ps=73.132<br>row interval_min, met on the schematic: 52.8543 ps (at least 37.5) at ff_1v71_85c<br>row interval_max, met on the schematic: 73.1316 ps (at most 87.5) at ff_1v71_85c<br>row search_code, met on the schematic: 29 code (at least 2, at most 29) at ff_1v71_85c |
-| ff_1v89_0c | 0 | search_code=21; trim_vctrl_v=0.91097; ring_period_ns=4.0095; interval_min_ps=52.466; interval_max_ps=74.934<br>row interval_min, met on the schematic: 52.4659 ps (at least 37.5) at ff_1v89_0c<br>row interval_max, met on the schematic: 74.9345 ps (at most 87.5) at ff_1v89_0c<br>row search_code, met on the schematic: 21 code (at least 2, at most 29) at ff_1v89_0c |
-| ff_1v89_85c_rchigh | 1 | search_code=31; trim_vctrl_v=1.0419; ring_period_ns=4.0434; interval_min_ps=51.302; interval_max_ps=75.395<br>row interval_min, met on the schematic: 51.3023 ps (at least 37.5) at ff_1v89_85c_rchigh<br>row interval_max, met on the schematic: 75.3955 ps (at most 87.5) at ff_1v89_85c_rchigh<br>row search_code, missed on the schematic: 31 code (at least 2, at most 29) at ff_1v89_85c_rchigh |
-| ss_1v71_0c_rclow | 0 | search_code=13; trim_vctrl_v=0.8122; ring_period_ns=4.0721; interval_min_ps=50.31; interval_max_ps=80.248<br>row interval_min, met on the schematic: 50.3104 ps (at least 37.5) at ss_1v71_0c_rclow<br>row interval_max, met on the schematic: 80.2483 ps (at most 87.5) at ss_1v71_0c_rclow<br>row search_code, met on the schematic: 13 code (at least 2, at most 29) at ss_1v71_0c_rclow |
-| ss_1v71_0c_typ | 0 | search_code=19; trim_vctrl_v=0.82028; ring_period_ns=4.0978; interval_min_ps=50.835; interval_max_ps=80.553<br>row interval_min, met on the schematic: 50.8353 ps (at least 37.5) at ss_1v71_0c_typ<br>row interval_max, met on the schematic: 80.5527 ps (at most 87.5) at ss_1v71_0c_typ<br>row search_code, met on the schematic: 19 code (at least 2, at most 29) at ss_1v71_0c_typ |
-| ss_1v71_85c | 1 | search_code=31; trim_vctrl_v=0.94748; ring_period_ns=4.052; interval_min_ps=52.042; interval_max_ps=75.919<br>row interval_min, met on the schematic: 52.0419 ps (at least 37.5) at ss_1v71_85c<br>row interval_max, met on the schematic: 75.9191 ps (at most 87.5) at ss_1v71_85c<br>row search_code, missed on the schematic: 31 code (at least 2, at most 29) at ss_1v71_85c |
+| ff_1v71_85c | 0 | search_code=27; trim_vctrl_v=0.84526; crossing_lag_ps=-2.33; ring_period_ns=3.9614; interval_min_ps=51.543; interval_max_ps=72.48<br>row interval_min, met on the schematic: 51.543 ps (at least 37.5) at ff_1v71_85c<br>row interval_max, met on the schematic: 72.4802 ps (at most 87.5) at ff_1v71_85c<br>row search_code, met on the schematic: 27 code (at least 2, at most 29) at ff_1v71_85c |
+| ff_1v89_0c | 0 | search_code=17; trim_vctrl_v=0.92643; crossing_lag_ps=-2.82; ring_period_ns=3.9676; interval_min_ps=51.542; interval_max_ps=72.82<br>row interval_min, met on the schematic: 51.542 ps (at least 37.5) at ff_1v89_0c<br>row interval_max, met on the schematic: 72.8196 ps (at most 87.5) at ff_1v89_0c<br>row search_code, met on the schematic: 17 code (at least 2, at most 29) at ff_1v89_0c |
+| ff_1v89_85c_rchigh | 1 | search_code=31; trim_vctrl_v=0.98149; crossing_lag_ps=-1.53; ring_period_ns=3.9485; interval_min_ps=50.64; interval_max_ps=72.451<br>row interval_min, met on the schematic: 50.6396 ps (at least 37.5) at ff_1v89_85c_rchigh<br>row interval_max, met on the schematic: 72.4514 ps (at most 87.5) at ff_1v89_85c_rchigh<br>row search_code, missed on the schematic: 31 code (at least 2, at most 29) at ff_1v89_85c_rchigh |
+| ss_1v71_0c_rclow | 0 | search_code=9; trim_vctrl_v=0.79995; crossing_lag_ps=2.51; ring_period_ns=4.0085; interval_min_ps=49.684; interval_max_ps=79.239<br>row interval_min, met on the schematic: 49.6835 ps (at least 37.5) at ss_1v71_0c_rclow<br>row interval_max, met on the schematic: 79.2387 ps (at most 87.5) at ss_1v71_0c_rclow<br>row search_code, met on the schematic: 9 code (at least 2, at most 29) at ss_1v71_0c_rclow |
+| ss_1v71_0c_typ | 0 | search_code=15; trim_vctrl_v=0.85565; crossing_lag_ps=2.95; ring_period_ns=4.0037; interval_min_ps=50.163; interval_max_ps=77.35<br>row interval_min, met on the schematic: 50.1625 ps (at least 37.5) at ss_1v71_0c_typ<br>row interval_max, met on the schematic: 77.3495 ps (at most 87.5) at ss_1v71_0c_typ<br>row search_code, met on the schematic: 15 code (at least 2, at most 29) at ss_1v71_0c_typ |
+| ss_1v71_85c | 1 | search_code=31; trim_vctrl_v=0.8878; crossing_lag_ps=-0.18; ring_period_ns=3.9719; interval_min_ps=50.807; interval_max_ps=75.37<br>row interval_min, met on the schematic: 50.8066 ps (at least 37.5) at ss_1v71_85c<br>row interval_max, met on the schematic: 75.3699 ps (at most 87.5) at ss_1v71_85c<br>row search_code, missed on the schematic: 31 code (at least 2, at most 29) at ss_1v71_85c |
 
 ## pfd
 
