@@ -35,11 +35,7 @@ proc main {} {
     }
     set stop [expr {[lindex $starts end] + 11e-9}]
 
-    # route wires from the core to the array, as in rt_analog
-    set wires {}
-    foreach net [concat $phases $taps] {
-        lappend wires "cwire$net $net 0 8f"
-    }
+    set wires [::deckrun::route_wires [concat $phases $taps]]
     set points {0 0}
     foreach start $starts {
         set rise [expr {$start - 25e-12}]
@@ -69,12 +65,6 @@ xlineload @TAPS@ @HITS@ vdd 0 rt_line_load
 .options klu
 .tran 0.1n @STOP@ 0 @STEP@
 
-* The codes are not read here, so each slice flip-flop is only its pin loads. XSPICE flip-flops put a
-* breakpoint on every output edge, and 64 of them switch at each hit.
-.subckt rt_slice_ff clk d q vdd vss
-cclock clk vss 1.8f
-cdata d vss 1.7f
-.ends rt_slice_ff
 
 .control
 set wr_singlescale
@@ -88,7 +78,7 @@ let reference = v(ref_p)-v(ref_n)
 wrdata hitphase_waves.txt ringdiff hit control reference
 .endc
 }]
-    ::deckrun::run ring [::deckrun::deck "rimtimer phase lost per hit" $ring]
+    ::deckrun::run ring [::deckrun::deck "rimtimer phase lost per hit" $ring {benches/slice_ff_load.inc}]
 
     set table [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] hitphase_waves.txt]]
     set times [::rt::column $table time]

@@ -25,11 +25,7 @@ proc main {} {
     for {set index 0} {$index < 64} {incr index} {
         lappend codes code$index
     }
-    # route wires from the core to the array, as in rt_analog
-    set wires {}
-    foreach net [concat $phases $taps] {
-        lappend wires "cwire$net $net 0 8f"
-    }
+    set wires [::deckrun::route_wires [concat $phases $taps]]
 
     set train [string map [list @PHASES@ $phases @TAPS@ $taps @HITS@ $hits @DACS@ [join $dac_lines \n] @CODES@ $codes @STEP@ $step @RING@ [::rt::ring_snapshot $supply] @VCTRL@ [dict get $point vctrl] @WIRES@ [join $wires \n]] {
 vdd vdd 0 {vdd}
@@ -52,12 +48,6 @@ xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6
 .options klu
 .tran 0.1n 30n 0 @STEP@
 
-* The codes are not read here, so each slice flip-flop is only its pin loads. XSPICE flip-flops put a
-* breakpoint on every output edge, and 64 of them switch at each hit.
-.subckt rt_slice_ff clk d q vdd vss
-cclock clk vss 1.8f
-cdata d vss 1.7f
-.ends rt_slice_ff
 
 .control
 set wr_singlescale
@@ -75,7 +65,7 @@ let hitbline = v(lhitb0)
 wrdata hittrain_waves.txt ringdiff hit hitnear hitbnear hitfar hitbfar hitline hitbline
 .endc
 }]
-    ::deckrun::run train [::deckrun::deck "rimtimer hit train" $train]
+    ::deckrun::run train [::deckrun::deck "rimtimer hit train" $train {benches/slice_ff_load.inc}]
 
     set table [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] hittrain_waves.txt]]
     set times [::rt::column $table time]

@@ -150,6 +150,11 @@ proc ::deckrun::line_nets {} {
     return [dict create phases $phases taps $taps hits $hits idle_lines $idle_lines load_lines $load_lines]
 }
 
+# the 8 fF route wire from the core to the array that rt_analog puts on each of these nets
+proc ::deckrun::route_wires {nets} {
+    return [lmap net $nets {string cat "cwire$net $net 0 8f"}]
+}
+
 # the line with its load and idle hits beside a ring that is not kicked, vctrl driven through rtrim
 proc ::deckrun::line_circuit {{ring_load caps}} {
     set nets [line_nets]
@@ -178,17 +183,13 @@ proc ::deckrun::line_circuit {{ring_load caps}} {
     } else {
         # the ring's copy of the slice array also carries the route wires from core to array
         lappend lines "xringload $phases $hits vdd 0 rt_line_load"
-        foreach phase $phases {
-            lappend lines "cwire$phase $phase 0 8f"
-        }
+        lappend lines {*}[route_wires $phases]
     }
     # Tap 8 and the reference carry the converters of the PFD, whose outputs stay open, and every tap
     # carries its route wire to the line load, as in rt_analog. Without them the whole circuit's line
     # ran about 150 ps slower than this one at the trimmed vctrl.
     lappend lines "xpfd lt7 lt15 ref_p ref_n vbref en up up_b dn dn_b lead near vdd 0 rt_pfd"
-    foreach tap $taps {
-        lappend lines "cwire$tap $tap 0 8f"
-    }
+    lappend lines {*}[route_wires $taps]
     lappend lines \
         "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6" \
         "vtrim trim 0 {vdd/2}" \

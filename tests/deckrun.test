@@ -108,4 +108,8 @@ test line-loads {tap 8 and the reference carry the PFD and every tap its route w
     list [regexp -all -line {^xpfd lt7 lt15 ref_p ref_n } $text] [regexp -all -line {^cwirelt\d+ lt\d+ 0 8f$} $text]
 } -result {1 16}
 
+test route-wires {every net gets its own 8 fF route wire} -body {
+    ::deckrun::route_wires {ph0 lt15}
+} -result {{cwireph0 ph0 0 8f} {cwirelt15 lt15 0 8f}}
+
 cleanupTests
