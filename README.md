@@ -100,7 +100,7 @@ The core's own configuration (extracted core alone) gives ring frequencies of 25
 
 Two locked rows miss and stand in signoff/pending with their figures. The transfer run at tt missed 9 codes: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because a cell's delay there grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (-3.5, -4.1 and 14.4 ps), with little margin at ff_1v89_85c, where the loop's limit cycle of about 8 compares leaves the mean close to the row. The ring jitter estimate meets its stretch goal at every corner.
 
-The crossing runs outside sign-off are recorded in doc/crossings.md, from `make crossings` on this session's design (block benches and the linearity bench in two invocations). Every block bench meets its rows at all six crossings, the converter skew among them (1.15 ps at ff, 1.71 V, 85 C). The line search ends between codes 9 and 27 at four crossings but at code 31, the end of the DAC, at ss, 1.71 V, 85 C and at ff, 1.89 V, 85 C with res and cap high, which stands in signoff/pending.
+The crossing runs outside sign-off are recorded in doc/crossings.md, from `make crossings` on the design of commit 989b274 (block benches and the linearity bench in two invocations). Every block bench meets its rows at all six crossings, the converter skew among them (1.15 ps at ff, 1.71 V, 85 C). The line search ends between codes 9 and 27 at four crossings but at code 31, the end of the DAC, at ss, 1.71 V, 85 C and at ff, 1.89 V, 85 C with res and cap high, which stands in signoff/pending.
 
 ## CPU time
 
