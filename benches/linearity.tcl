@@ -12,6 +12,16 @@ set ramp_hits 8
 set ramp_peak 0.07
 set ramp_spread 2.0
 
+# crossing run length, and the time after which the ring and the line have settled
+set crossing_stop 15e-9
+set crossing_settled 9.5e-9
+
+# The ring and the line pull each other through the core's shared bias and supply wiring, so the ring's
+# intervals follow its phase against the line by up to about 1.5 ps as the two beat. The ring starts
+# from a snapshot advanced so that node 0 crosses about 1 ns ahead of the reference, where a ring
+# kicked at 2 ns stands after 30 ns, which keeps the figures comparable with the kicked runs.
+set crossing_advance 0.385
+
 # The ring carries a second rt_line_load, which is the slice array's interpolator and latch inputs
 # without the flip-flops and hit tree. The line is set exactly as at the end of the trim, whose deck
 # places the same devices first and so draws the same mismatch for them.
@@ -29,27 +39,26 @@ proc crossing_run {supply point} {
     }]
     set names [join [lmap node [::deckrun::range 32] {string cat d $node}]]
     lappend control \
-        "alter @vkick\[pulse\] = \[ 0 $supply 2n 100p 100p 4n 1u \]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "save v(ref_p) v(ref_n) v(lt7) v(lt15) [join $pairs]" \
-        "tran 0.1n 39n 0 20p" \
-        "meas tran reference when v(ref_p)=v(ref_n) rise=1 from=30n" \
+        "tran 0.1n [format %g $::crossing_stop] 0 20p" \
+        "meas tran reference when v(ref_p)=v(ref_n) rise=1 from=[format %g $::crossing_settled]" \
         "let window = reference - 2e-9" \
         "meas tran tap when v(lt7)=v(lt15) rise=1 from=\$&window" \
         "let lag = tap - reference" \
         {echo "crossing_lag = $&lag"} \
         {*}$differences \
         "wrdata linearity_nodes.txt $names"
-    set body "[::deckrun::line_circuit lineload]\n.options klu\n.control\n[join $control \n]\n.endc\n"
+    set body "[::deckrun::line_circuit lineload]\n[::rt::ring_snapshot $supply $::crossing_advance]\n.options klu\n.control\n[join $control \n]\n.endc\n"
     set output [::deckrun::run linearity [::deckrun::deck "rimtimer linearity, node crossings at the trimmed line" $body]]
     return [list [::rt::read_table [file join [::deckrun::environment SIGNOFF_DIR] linearity_nodes.txt]] \
         [::deckrun::value $output crossing_lag]]
 }
 
 # every node's rising crossing of its difference to the node half a period away, from the first
-# crossing of node 0 after 30 ns, and the slope there in V/s
-proc node_crossings {table} {
+# crossing of node 0 once the ring has settled, and the slope there in V/s
+proc node_crossings {table settled} {
     set times [::rt::column $table time]
     set rising {}
     set falling {}
@@ -60,12 +69,12 @@ proc node_crossings {table} {
     }
     set late {}
     foreach crossing [lindex $rising 0 0] {
-        if {$crossing > 30e-9} {
+        if {$crossing > $settled} {
             lappend late $crossing
         }
     }
     if {[llength $late] < 2} {
-        error "the ring gave too few crossings after 30 ns"
+        error "the ring gave too few crossings after [expr {$settled * 1e9}] ns"
     }
     set start [lindex $late 0]
     set period [expr {[lindex $late 1] - [lindex $late 0]}]
@@ -276,7 +285,7 @@ proc main {} {
     if {abs($lag) > 20e-12} {
         error "tap 8 lies [expr {1e12 * $lag}] ps from the reference in the crossing run, so the line left its trim"
     }
-    set ring [node_crossings $table]
+    set ring [node_crossings $table $::crossing_settled]
     set intervals [::rt::intervals [dict get $ring times] [dict get $ring period]]
     ::rt::figure ring_period_ns [expr {1e9 * [dict get $ring period]}]
     ::rt::figure interval_min_ps [expr {1e12 * [::rt::minimum $intervals]}]

@@ -467,11 +467,15 @@ proc ::rt::change_pct {reference value} {
     return [expr {100.0 * ($value - $reference) / $reference}]
 }
 
-# .ic lines that start the ring as a travelling wave, each phase one sixteenth of a period behind the last
-proc ::rt::ring_snapshot {supply} {
+# .ic lines that start the ring as a travelling wave, each phase one sixteenth of a period behind the
+# last, and the whole wave the given fraction of a period ahead, so that its crossings come that much early
+proc ::rt::ring_snapshot {supply {advance 0.0}} {
+    if {![string is double -strict $advance]} {
+        error "advance '$advance' is no fraction of a period"
+    }
     set lines {}
     for {set index 0} {$index < 16} {incr index} {
-        set level [expr {0.75 * $supply - 0.25 * $supply * sin(6.283185307179586 * $index / 16.0)}]
+        set level [expr {0.75 * $supply + 0.25 * $supply * sin(6.283185307179586 * ($advance - $index / 16.0))}]
         lappend lines [format ".ic v(ph%d)=%.4f" $index $level]
     }
     return [join $lines \n]

@@ -440,6 +440,16 @@ test ring-snapshot-wave {each phase lags the one before, ph4 at the low level an
     list [llength $lines] [lindex $lines 0] [lindex $lines 4] [lindex $lines 8] [lindex $lines 12] [lindex $lines 2]
 } -result {16 {.ic v(ph0)=1.3500} {.ic v(ph4)=0.9000} {.ic v(ph8)=1.3500} {.ic v(ph12)=1.8000} {.ic v(ph2)=1.0318}}
 
+test ring-snapshot-advance {a wave a quarter period ahead holds at each phase what the phase four behind held} -body {
+    set ahead [split [::rt::ring_snapshot 1.8 0.25] \n]
+    set behind [split [::rt::ring_snapshot 1.8 -0.25] \n]
+    list [lindex $ahead 0] [lindex $ahead 4] [lindex $ahead 8] [lindex $ahead 6] [lindex $behind 0] [lindex $behind 6]
+} -result {{.ic v(ph0)=1.8000} {.ic v(ph4)=1.3500} {.ic v(ph8)=0.9000} {.ic v(ph6)=1.0318} {.ic v(ph0)=0.9000} {.ic v(ph6)=1.6682}}
+
+test ring-snapshot-garbled {an advance that is no number fails} -body {
+    ::rt::ring_snapshot 1.8 quarter
+} -returnCodes error -result {advance 'quarter' is no fraction of a period}
+
 proc ring_crossings {period count shift after} {
     set result {}
     for {set index 0} {$index < $count} {incr index} {
