@@ -16,10 +16,9 @@ set ramp_spread 2.0
 set crossing_stop 15e-9
 set crossing_settled 9.5e-9
 
-# The ring and the line pull each other through the core's shared bias and supply wiring, so the ring's
-# intervals follow its phase against the line by up to about 1.5 ps as the two beat. The ring starts
-# from a snapshot advanced so that node 0 crosses about 1 ns ahead of the reference, where a ring
-# kicked at 2 ns stands after 30 ns, which keeps the figures comparable with the kicked runs.
+# The ring and the line pull each other in the drawn core, so the intervals move by up to 1.3 ps with the
+# ring's phase against the line, which drifts only 5 to 40 ps a period. The snapshot is advanced so that
+# node 0 crosses 0.8 to 1.1 ns ahead of the reference at the reading, at every corner and sample alike.
 set crossing_advance 0.385
 
 # The ring carries a second rt_line_load, which is the slice array's interpolator and latch inputs
@@ -280,8 +279,8 @@ proc main {} {
     lassign [crossing_run $supply $point] table lag
     ::rt::figure crossing_lag_ps [expr {1e12 * $lag}]
 
-    # With the ring running, the line reads a few ps off its trim (-2.0 ps at tt_1v80_27c and 5.7 ps at
-    # ss_1v71_0c), while one code step moves it by 35 ps or more, so the bound lies between the two.
+    # With the ring running, the line reads a few ps off its trim (-2.4 to 2.3 ps over the corners and
+    # the first samples), while one code step moves it by 35 ps or more, so the bound lies between the two.
     if {abs($lag) > 20e-12} {
         error "tap 8 lies [expr {1e12 * $lag}] ps from the reference in the crossing run, so the line left its trim"
     }
