@@ -44,7 +44,7 @@ proc main {} {
     ::rt::figure trim_vctrl_v [dict get $point vctrl]
     set vectors [join [lmap index [::deckrun::range 64] {string cat v(code $index )}]]
 
-    # 100 hits spaced 0.51 ring periods, measured over four periods once the ring has left its snapshot,
+    # 100 hits spaced 0.51 ring periods, measured over two periods once the ring has left its snapshot,
     # with the slice flip-flops in XSPICE
     set control [string map [list @VDD@ $supply @VECTORS@ $vectors] {
 .control
@@ -52,17 +52,17 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(xdut.ph0) v(xdut.ph8) v(xdut.vctrl) @VECTORS@
-stop when time = 32n
-tran 0.1n 270n 0 50p
-meas tran ring_first when v(xdut.ph0)=v(xdut.ph8) rise=1 from=8n
-meas tran ring_last when v(xdut.ph0)=v(xdut.ph8) rise=5 from=8n
-let period = (ring_last - ring_first)/4
+stop when time = 19n
+tran 0.1n 250n 0 50p
+meas tran ring_first when v(xdut.ph0)=v(xdut.ph8) rise=1 from=6n
+meas tran ring_last when v(xdut.ph0)=v(xdut.ph8) rise=3 from=6n
+let period = (ring_last - ring_first)/2
 let spacing = 0.51*period
-let stop_time = 34e-9 + 100*spacing + 4e-9
+let stop_time = 20e-9 + 100*spacing + 3e-9
 echo "transfer_ring_period = $&period"
 echo "transfer_spacing = $&spacing"
 delete all
-alter @vhit[pulse] = [ 0 @VDD@ 34n 50p 50p 1n $&spacing 100 ]
+alter @vhit[pulse] = [ 0 @VDD@ 20n 50p 50p 1n $&spacing 100 ]
 stop when time = $&stop_time
 resume
 let ringdiff = v(xdut.ph0) - v(xdut.ph8)
@@ -98,16 +98,17 @@ wrdata transfer_codes.txt @VECTORS@
     puts "missing: [::rt::missing_codes $codes_read]"
     puts "not stimulated: [::rt::missing_codes $stimulated]"
 
-    # supply power under 125 MHz hits, with the slice flip-flops as kit transistors
+    # supply power over one period of 125 MHz hits (two ring periods), with the slice flip-flops as
+    # kit transistors
     set control {
 .control
 save i(vdd)
-tran 0.1n 56n 0 50p
-meas tran supply_current avg i(vdd) from=24n to=56n
+tran 0.1n 16n 0 50p
+meas tran supply_current avg i(vdd) from=8n to=16n
 echo "transfer_supply = $&supply_current"
 .endc
 }
-    set body "[locked_circuit $supply $point {pulse(0 {vdd} 16n 50p 50p 4n 8n)} kick]\n$control"
+    set body "[locked_circuit $supply $point {pulse(0 {vdd} 8n 50p 50p 4n 8n)} snapshot]\n$control"
     set output [::deckrun::run power [::deckrun::deck "rimtimer supply power" $body {benches/slice_ff_kit.inc}]]
     ::rt::figure power_mw [expr {-1e3 * [::deckrun::value $output transfer_supply] * $supply}]
 }

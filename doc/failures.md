@@ -230,7 +230,3 @@ From the ring snapshot at ff_1v89_85c the ring period falls by about 6 ps a peri
 ## Swapped decisions at a slice's threshold
 
 In the sign-off run the seventh mismatch sample stopped the linearity bench, because slice 29 decided 1 at 12.13 mV and 0 at 13.10 mV, two levels from different ramps whose common modes differ, so its decision flipped three times along the merged levels and no interval figure of that sample was printed. A single swap of two neighbouring levels now counts as one flip at their midpoint, with the bracket widened to the last clean 0 and the first clean 1 (17.8 mV for that slice), and any other repeated flip still fails. Run again on the saved ramp tables of all ten samples of that sign-off run, every slice gives an offset, and `signoff sim` of samples 1 to 7 runs through.
-
-## Device bypass shifts the line delay
-
-With `.options bypass=1` the first 120 ns of the whole-circuit lock deck ran 23 % faster, the line search 26 % faster and the crossing run 12 % faster. But the searched trim moved by 6.4 mV (the line about 4 ps slower at the same vctrl), trial lags moved by up to 6 ps, and at the trim of the default run the crossing run's tap 8 crossed 11 ps early, all on a 2 ns line. That is of the order of the phase error's margin at ff_1v89_85c, so bypass is not used.
