@@ -141,5 +141,5 @@ The architecture was reviewed before design work by reviewers who had no part in
      - ring_line_ratio of the core bench at every corner.
    * - At ss_1v71_0c a cell's outputs do not settle within half a period, so the free ring follows a trim change 1.35 times as much as the clocked line.
      - serious
-     - Not mended yet; the cell must settle within a half period at the slow corner.
+     - Not mended. The diode half of the load is nearly off at the slow corner's low level, and the three changes tried (a load resistor to vdd, wider diode halves, bias decoupling) either railed the search at one corner or left the figure above 1.2 (see the design failures).
      - ring_follow row of the core configuration, listed in signoff/pending.

@@ -230,3 +230,15 @@ From the ring snapshot at ff_1v89_85c the ring period falls by about 6 ps a peri
 ## Swapped decisions at a slice's threshold
 
 In the sign-off run the seventh mismatch sample stopped the linearity bench, because slice 29 decided 1 at 12.13 mV and 0 at 13.10 mV, two levels from different ramps whose common modes differ, so its decision flipped three times along the merged levels and no interval figure of that sample was printed. A single swap of two neighbouring levels now counts as one flip at their midpoint, with the bracket widened to the last clean 0 and the first clean 1 (17.8 mV for that slice), and any other repeated flip still fails. Run again on the saved ramp tables of all ten samples of that sign-off run, every slice gives an offset, and `signoff sim` of samples 1 to 7 runs through.
+
+## Intervals follow the ring's phase against the line
+
+Started from an unshifted snapshot, the crossing run read interval_max rising from 75.1 to 76.3 ps at tt at a constant ring period, and settling at 76.5 ps at ss_1v71_0c against 75.58 ps from the kicked run. The ring and the line pull each other in the drawn core, and their relative phase drifts by only 5 to 40 ps a period, so the kick had set the phase at which the intervals were read. The crossing run now starts from a snapshot advanced by 0.385 of a period, which places node 0 0.8 to 1.1 ns ahead of the reference at the reading at every corner and sample. The interval rows read that one phase, not the worst over the beat, which would take several crossing runs.
+
+## Ramp run kept at full length
+
+Dropping the line load from the ramp run saved about 9 % of it but moved single slice offsets by up to 9 mV, because the mismatch draws follow device order. A 2.0 ns hit period moved offsets by up to 7.8 mV, since the inputs had not settled after each level step, and 0.6 ns hits left one slice flipping three times. The ramp run is kept as it was.
+
+## Slow settling at ss comes from the diode half of the load
+
+At ss_1v71_0c the diode half of the symmetric load carries 5 uA at the 0.855 V low level (37 uA at tt, 133 uA at ff), because the PMOS threshold lies above the swing, so the load acts nearly as a current source there. Ring phases bottom out near 0.97 V, the last 0.4 ns of a fall settles with a time constant of about 0.76 ns, and the eight line cells delay 0.24 % more per % of clock period. A res_high_po of about 8.7 kohm from vdd to every cell output (copied into the replica) brought the eight-cell detune ratio from 1.24 to 1.05, but the restored swing railed the search at code 31 at ss and took the ff code to 6, and the bench still read 1.287. Doubling the diode halves read 1.230 at ss but the line ran 480 ps fast at code 0 at ff_1v89_85c and could not lock. A 1 pF capacitor on vbn, and on vbn and vbp, left the figure at 1.305 and 1.300, so the bias rails do not carry the effect. None of the three was kept.
