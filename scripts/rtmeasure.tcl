@@ -444,8 +444,8 @@ proc ::rt::crossing_jitter {noise slope crossings} {
 }
 
 
-# mean period over count periods from the first crossing at or after start
-proc ::rt::mean_period {crossings start count} {
+# mean period over count periods from the first crossing at or after start, which must end by stop
+proc ::rt::mean_period {crossings start count {stop ""}} {
     if {$count < 1} {
         error "count must be at least one period"
     }
@@ -456,6 +456,9 @@ proc ::rt::mean_period {crossings start count} {
     set last [expr {$first + $count}]
     if {$last >= [llength $crossings]} {
         error "fewer than [expr {$count + 1}] crossings after [expr {$start * 1e9}] ns"
+    }
+    if {$stop ne "" && [lindex $crossings $last] > $stop} {
+        error "the window from [expr {$start * 1e9}] ns ends at [expr {[lindex $crossings $last] * 1e9}] ns, after [expr {$stop * 1e9}] ns"
     }
     return [expr {([lindex $crossings $last] - [lindex $crossings $first]) / $count}]
 }

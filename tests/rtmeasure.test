@@ -427,6 +427,11 @@ test mean-period-count {a count of no periods fails} -body {
     ::rt::mean_period {0 4e-9 8e-9} 0 0
 } -returnCodes error -match glob -result {count must be*}
 
+test mean-period-stop {a window that ends by stop is read, one that ends after it fails} -body {
+    set inside [::rt::mean_period {0 4e-9 8.4e-9 12.6e-9} 1e-9 2 12.6e-9]
+    list [near $inside 4.3e-9 1e-15] [catch {::rt::mean_period {0 4e-9 8.4e-9 12.6e-9} 1e-9 2 12e-9} message] $message
+} -result {1 1 {the window from 1.0 ns ends at 12.6 ns, after 12.0 ns}}
+
 test change-pct-sign {a longer period is a positive change, a shorter one negative} -body {
     list [near [::rt::change_pct 4e-9 4.008e-9] 0.2] [near [::rt::change_pct 4.008e-9 4e-9] -0.19960 1e-5]
 } -result {1 1}
