@@ -5,15 +5,17 @@ source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
 # The divider starts with ck_line and ck_ref low, so the reference pre-cell crosses near 3 ns and every
-# 4 ns after. The ring starts from its snapshot with ph0-ph8 falling near 1.8 ns and rising near 3.8 ns,
-# and each stop lies about a ring period after the last crossing that a figure reads at periods of 3.97
-# to 4.02 ns. A run that ends early fails for want of crossings.
+# 4 ns after. The ring starts from its snapshot with ph0-ph8 falling near 1.8 ns and rising near 3.8 ns.
+# Each stop lies at least 0.5 ns after the last crossing that a figure reads for ring periods of 3.9 to
+# 4.02 ns, and a run that ends too early fails for want of crossings.
 namespace eval ::hits {
     variable enable 8e-9
     variable first_hit 20.325e-9
     variable hit_spacing 11e-9
     variable phase_stop 63.3e-9
 
+    # At ff_1v89_85c the ring still settles from the snapshot through the quiet window, which then
+    # reads about 6 ps long and makes up most of the period change there.
     variable quiet_start 5e-9
     variable train_start 17e-9
     variable train_stop 28.5e-9
