@@ -170,8 +170,10 @@ proc ::hits::train_figures {table supply} {
 
     # two ring periods quiet, ended before the first hit, and two ring periods (one hit period) inside the train
     set train_end [expr {$train_start + 12e-9}]
-    set quiet [expr {([::rt::mean_period $rising $quiet_start 2 $train_start] + [::rt::mean_period $falling $quiet_start 2 $train_start]) / 2.0}]
-    set busy [expr {([::rt::mean_period $rising $train_start 2 $train_end] + [::rt::mean_period $falling $train_start 2 $train_end]) / 2.0}]
+    set quiet [::rt::mean [list [::rt::mean_period $rising $quiet_start 2 $train_start] \
+        [::rt::mean_period $falling $quiet_start 2 $train_start]]]
+    set busy [::rt::mean [list [::rt::mean_period $rising $train_start 2 $train_end] \
+        [::rt::mean_period $falling $train_start 2 $train_end]]]
     ::rt::figure hit_train_quiet_period_ns [expr {1e9 * $quiet}]
     ::rt::figure hit_train_busy_period_ns [expr {1e9 * $busy}]
     ::rt::figure hit_train_period_change_pct [::rt::change_pct $quiet $busy]
