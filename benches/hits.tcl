@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] .. scripts rtmeasure.tcl]
 source [file join [file dirname [info script]] .. scripts deckrun.tcl]
 
 # The divider starts with ck_line and ck_ref low, so the reference pre-cell crosses near 3 ns and every
-# 4 ns after. The ring starts from its snapshot with ph0-ph8 falling near 1.8 ns and rising near 3.8 ns.
-# Each stop lies at least 0.5 ns after the last crossing that a figure reads for ring periods of 3.9 to
-# 4.02 ns, and a run that ends too early fails for want of crossings.
+# 4 ns after. The ring starts from its snapshot with ph0-ph8 falling near 1.8 to 2 ns. Each stop lies
+# at least 0.5 ns after the last crossing that a figure reads at every corner, and a run that ends too
+# early fails for want of crossings.
 namespace eval ::hits {
     variable enable 8e-9
     variable first_hit 20.325e-9
