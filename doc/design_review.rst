@@ -38,7 +38,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - The StrongARM input pair gains capacitance while it evaluates, so the ring slows during every hit while static line dummies do not.
      - serious
      - First complementary dummy stages clocked by inverted hit, which held the static load but not the charge timing. Now every node drives a continuously biased, cascoded preamplifier and the latch sits behind it. The line carries the same network and preamplifiers.
-     - ring_freq_mhz in the lock bench, measured over its hits, and the hitphase and hittrain benches.
+     - ring_freq_mhz in the lock bench, measured over its hits, and the hits bench.
    * - A rail-driven reference edge against a ring-like tap edge turns a 5 to 10 mV converter threshold into 3 to 6 ps of skew.
      - serious
      - Both clocks pass a shaper and a pre-cell, and both converters have a high-gain differential first stage.
@@ -74,7 +74,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - Each hit slows the ring while it is high, and that lost phase misreads the next hit of another lane, while code rows that read against the ring's own phase still pass.
      - serious
      - Every node drives a continuously biased, cascoded preamplifier, so hit moves no gate channel charge on the ring.
-     - hit_load row of the slice bench, and the phase lost per isolated hit (hitphase) at every corner.
+     - hit_load row of the slice bench, and the phase lost per isolated hit (hits bench) at every corner.
    * - Whole-circuit runs at a 20 ps step cap advance about 6 CPU-s per ns, so the lock bench alone takes over an hour a corner.
      - serious
      - Whole-circuit runs use a 50 ps cap, which ran 1.65 times faster with the ring period within 0.15 % of the 20 ps run. Block benches and node crossings keep 20 ps.
@@ -86,7 +86,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - The landed circuit lost about 27 ps of ring phase per 1 ns hit at tt and up to 2.9 LSB between two successive hits at ss_1v71_0c, while every code still read within 0.53 LSB of the ring's own slowed phase, so no code row showed it.
      - serious
      - Every node drives only one half of a continuously biased, cascoded preamplifier, and the latch sits behind it, so a hit edge moves no gate channel charge on the ring. The line load copies the same preamplifiers.
-     - hitphase bench (phase lost per isolated 1 ns hit at four hit phases, loop closed) and hittrain bench (ring period under a 125 MHz hit train with vctrl held, 5 ps step cap) at every corner, and transfer_codes.
+     - hits bench (phase lost per isolated 1 ns hit at four hit phases, loop closed, and ring period under a 125 MHz hit train with vctrl held, 5 ps step cap) at every corner, and transfer_codes.
    * - The searched DAC code was 0 (railed) at ff_1v89_85c and 20 at ss_1v71_0c, because the beta-multiplier unit does not follow the C (vdd/2) / t_d that the cells need.
      - serious
      - The DAC unit current follows the cells' need (see the design failures), so every corner and crossing ends inside the code range with fine range left either way.
@@ -110,7 +110,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - Two integer codes carry their own quantization, so a code difference cannot show a phase loss under half an LSB.
      - serious
      - The phase lost to a hit is read in ps from the ring's crossings against the phase extrapolated from before the hit, loop closed, at four hit phases.
-     - hitphase bench.
+     - hits bench.
    * - A linear interleave of line and ring puts the ring's wrap wire across about 15 cell pitches, and the shapers, pre-cells and end cells cannot serve as dummies.
      - serious
      - Line and ring are folded in the same order (0, 7, 1, 6, 2, 5, 3, 4) with real dummy cells at both ends, and the reference and line entry paths match.
