@@ -52,7 +52,7 @@ The first slice gave the same decision at plus and minus 10 mV. The SR latch loa
 
 ## Hit and inverted hit apart
 
-Hit and inverted hit arrived 45 to 100 ps apart, so the latch and its complementary dummy kicked the node by 0.6 V at every hit. A splitter with a transmission gate beside an inverter and a tree of inverters only, where rise and fall alternate down the tree, keep them within 8 ps.
+Hit and inverted hit arrived 45 to 100 ps apart, so the latch and its complementary dummy kicked the node by 0.6 V at every hit. A splitter with a transmission gate beside an inverter and a tree of inverters only, where rise and fall alternate down the tree, keep them within 8 ps. Since the preamplified slices replaced the latches on the nodes, hit drives the latches and inverted hit only the flip-flop clocks, and the hits bench reads the pair 57 to 95 ps apart at the leaves over the three corners. The preamplifier keeps that charge off the nodes, and the phase lost per hit stays within its row.
 
 ## Leakage of the tail precharge devices
 
@@ -224,7 +224,7 @@ Near lock, the lag of tap 8 still wanders by up to 3 ps at tt and drifts by 8 ps
 
 ## Hit-train quiet window on a drifting ring
 
-From the ring snapshot at ff_1v89_85c the ring period falls by about 6 ps a period through the quiet window of the hit-train bench, so most of its -0.15 to -0.20 % reading there is the ring settling, not the hits. Not mended.
+From the ring snapshot at ff_1v89_85c, with no hits, the ring period falls by 10.5, 7.2, 3.0 and 0.9 ps over the first four periods of the train run of the hits bench, mostly because the line starts from rest and vbn and vbp dip by 2 and 4 mV and recover over about 10 ns. The quiet window therefore reads about 0.15 % long there, and the hits themselves change the period by about -0.01 %. Not mended: quiet windows from about 13.5 ns would cost about 3 CPU-minutes a corner.
 
 
 ## Swapped decisions at a slice's threshold
@@ -242,3 +242,11 @@ Dropping the line load from the ramp run saved about 9 % of it but moved single 
 ## Slow settling at ss comes from the diode half of the load
 
 At ss_1v71_0c the diode half of the symmetric load carries 5 uA at the 0.855 V low level (37 uA at tt, 133 uA at ff), because the PMOS threshold lies above the swing, so the load acts nearly as a current source there. Ring phases bottom out near 0.97 V, the last 0.4 ns of a fall settles with a time constant of about 0.76 ns, and the eight line cells delay 0.24 % more per % of clock period. A res_high_po of about 8.7 kohm from vdd to every cell output (copied into the replica) brought the eight-cell detune ratio from 1.24 to 1.05, but the restored swing railed the search at code 31 at ss and took the ff code to 6, and the bench still read 1.287. Doubling the diode halves read 1.230 at ss but the line ran 480 ps fast at code 0 at ff_1v89_85c and could not lock. A 1 pF capacitor on vbn, and on vbn and vbp, left the figure at 1.305 and 1.300, so the bias rails do not carry the effect. None of the three was kept.
+
+## Scratch decks without the sign-off run's init file
+
+A train deck copied out of a sign-off run folder and run by hand gave a settled ring of 4.0225 ns at ff_1v89_85c against 3.9796 ns under signoff, and a crossing deck put the line 20 ps late. The run's spice/.spiceinit (ngbehavior=hsa, numdgt=10 and others) is read only when SPICE_USERINIT_DIR or HOME points at that folder. Scratch reruns now set it and reproduce the sign-off figures.
+
+## Phase run of the hits bench at a 50 ps step cap
+
+At a 50 ps cap the four per-phase losses moved from 0.13, 2.38, -2.75 and 4.35 ps to -2.81, 2.30, 3.89 and -2.73 ps at ff_1v89_85c while the run took only 25 % less CPU, so the phase run keeps its 20 ps cap.
