@@ -18,16 +18,15 @@ proc main {} {
     set codes [names code 64]
     set vectors [lmap name $codes {string cat v( $name )}]
 
-    # From power-down until lock asserts, then 8 quiet compares and 16 hits of 1 ns spaced 2.125 ns,
-    # which step 34 codes a hit and so land on 16 codes spread evenly round the ring. The hits are
-    # placed once lock is seen, because the lock time is the result.
+    # From power-down until lock asserts, then 8 quiet compares and 16 hits that step 250 ps
+    # against the ring. The hits are placed once lock is seen, because the lock time is the result.
     set body [string map [list @CODES@ $codes @VECTORS@ $vectors @HALF@ [expr {$supply / 2.0}] @VDD@ $supply] {
 vdd vdd 0 {vdd}
 ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
 ren en_source en 500
 vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.95n 2n)
 rclock clock_source clk_ref 100
-vhit hit_source 0 pulse(0 0 1u 50p 50p 0.95n 2.125n 16)
+vhit hit_source 0 pulse(0 0 1u 50p 50p 1.5n 4.25n 16)
 rhit hit_source hit 100
 xdut en clk_ref hit dac0 dac1 dac2 dac3 dac4 hold kick ck_div lead near @CODES@ vdd 0 rt_analog
 xlogic en ck_div lead near dac0 dac1 dac2 dac3 dac4 hold kick lock vdd 0 rt_startup_cosim
@@ -44,10 +43,10 @@ stop when v(lock) > @HALF@
 tran 0.1n 700n 0 50p
 let lock_seen = time[length(time) - 1]
 echo "lock_seen = $&lock_seen"
-let hits_start = lock_seen + 33e-9
-let stop_time = hits_start + 16*2.125e-9 + 3e-9
+let hits_start = lock_seen + 36e-9
+let stop_time = hits_start + 16*4.25e-9 + 5e-9
 delete all
-alter @vhit[pulse] = [ 0 @VDD@ $&hits_start 50p 50p 0.95n 2.125n 16 ]
+alter @vhit[pulse] = [ 0 @VDD@ $&hits_start 50p 50p 1.5n 4.25n 16 ]
 stop when time = $&stop_time
 resume
 let en = v(en)
@@ -120,9 +119,9 @@ wrdata lock_codes.txt @VECTORS@
     }
     set ring [::rt::crossings $times [::rt::column $waves ringdiff] rise]
     ::rt::figure ring_freq_mhz [expr {1e-6 * [::rt::frequency $ring \
-        [expr {[lindex $hit_edges 0] - 1e-9}] [expr {[lindex $hit_edges end] + 3e-9}]]}]
+        [expr {[lindex $hit_edges 0] - 4.5e-9}] [expr {[lindex $hit_edges end] + 4.5e-9}]]}]
     set table [::rt::read_table [file join $folder lock_codes.txt]]
-    set words [::rt::words_after $table $hit_edges 2.8e-9 $supply]
+    set words [::rt::words_after $table $hit_edges 4.1e-9 $supply 1.6e-9]
     lassign [::rt::code_errors [::rt::codes_of $words] [::rt::ring_phase $hit_edges $ring]] offset errors
     ::rt::figure hits [llength $hit_edges]
     ::rt::figure bubbles [::rt::bubbles_of $words]

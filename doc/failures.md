@@ -250,3 +250,7 @@ A train deck copied out of a sign-off run folder and run by hand gave a settled 
 ## Phase run of the hits bench at a 50 ps step cap
 
 At a 50 ps cap the four per-phase losses moved from 0.13, 2.38, -2.75 and 4.35 ps to -2.81, 2.30, 3.89 and -2.73 ps at ff_1v89_85c while the run took only 25 % less CPU, so the phase run keeps its 20 ps cap.
+
+## Bubble from a 1 ns hit at the slow corner
+
+To save CPU time the lock bench once placed 16 hits of 1 ns spaced 2.125 ns after lock, and at ss_1v71_0c one of them read 31 ones instead of 32: slice 57 kept the 0 of the hit before when its input lay near balance. The slice decides 0.80 to 0.88 ns after the hit edge at ss (slice bench, 10 and 2 mV), and the flip-flops capture on the hit's falling edge, so a 1 ns hit leaves a near-balanced slice about 0.1 ns. The lock bench keeps its 1.5 ns hits spaced 4.25 ns, which gave no bubble at any corner, and a hit must stay high for at least 1.5 ns where the slow corner applies. The transfer bench's 1 ns hits run at tt, where the slice decides within 0.62 ns.
