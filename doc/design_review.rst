@@ -97,7 +97,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - linearity bench at every corner and in the ten fixed-seed samples.
    * - A 716 ns whole-circuit lock run cost 70 to 85 CPU-minutes, and the runs summed to over 210 CPU-minutes, while a machine may have two cores and CI stops at 120 minutes.
      - serious
-     - xtrtol is kept at 7 wherever XSPICE devices run, the lock bench places 8 quiet compares and 16 hits of 1 ns spaced 2.125 ns right after lock, the wait before the search is 20 compares and a search step settles for 3 compares, the transfer and power runs start at the trimmed operating point with the ring from a snapshot, search trials far from the reference stop early, the crossing run starts from an advanced ring snapshot and reads from 9.5 ns, one hits bench serves both hit rows from one search, mismatch samples carry the line-load copy instead of the slice array, and the job count follows the machine's cores and memory. The sum still misses 180 CPU-minutes (see the README).
+     - xtrtol is kept at 7 wherever XSPICE devices run, the lock bench places 8 quiet compares and 16 hits of 1.5 ns spaced 4.25 ns right after lock, the wait before the search is 20 compares and a search step settles for 3 compares, the transfer and power runs start at the trimmed operating point with the ring from a snapshot, search trials far from the reference stop early, the crossing run starts from an advanced ring snapshot and reads from 9.5 ns, one hits bench serves both hit rows from one search, mismatch samples carry the line-load copy instead of the slice array, and the job count follows the machine's cores and memory. The sum still misses 180 CPU-minutes (see the README).
      - CPU minutes of every bench recorded in the README from the sign-off run.
    * - A code decoder that fits the nearest thermometer accepts up to eight wrong slice decisions without a word.
      - minor
