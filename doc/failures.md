@@ -172,7 +172,7 @@ Three whole-circuit lock runs were stopped by the kernel when more than seven ru
 
 ## Detune inside one transient
 
-The core bench first changed the trim source with alter during a paused transient and resumed, but the line's lag moved by -4.4 ps instead of the +20 ps that the trim slope predicts, and the ring barely moved. The cause was not found, because the same alter works in a small deck. The bench now runs the trimmed and the detuned ring as two transients, each from its own operating point, and reads both 56 ns after the kick.
+The core bench first changed the trim source with alter during a paused transient and resumed, but the line's lag moved by -4.4 ps instead of the +20 ps that the trim slope predicts, and the ring barely moved. `stop when time = 72n` at a 20 ps step cap never paused, because ngspice pauses only on a time point equal to the value, so the transient ran to its end, the alter came after it, and both readings came from one undetuned run 48 ns apart. A dc alter at a real pause (`stop when time > t`) moves the lag as the slope predicts. The bench runs the trimmed and the detuned ring as two transients, each from its own operating point, and reads both 56 ns after the kick.
 
 ## Crossing runner waited for ever
 
@@ -254,3 +254,7 @@ At a 50 ps cap the four per-phase losses moved from 0.13, 2.38, -2.75 and 4.35 p
 ## Bubble from a 1 ns hit at the slow corner
 
 To save CPU time the lock bench once placed 16 hits of 1 ns spaced 2.125 ns after lock, and at ss_1v71_0c one of them read 31 ones instead of 32: slice 57 kept the 0 of the hit before when its input lay near balance. The slice decides 0.80 to 0.88 ns after the hit edge at ss (slice bench, 10 and 2 mV), and the flip-flops capture on the hit's falling edge, so a 1 ns hit leaves a near-balanced slice about 0.1 ns. The lock bench keeps its 1.5 ns hits spaced 4.25 ns, which gave no bubble at any corner, and a hit must stay high for at least 1.5 ns where the slow corner applies. The transfer bench's 1 ns hits run at tt, where the slice decides within 0.62 ns.
+
+## Search in one transient cost as much as fresh trials
+
+A line search in one transient, with the DAC code and trim altered at checked pauses, found the same codes (23, 22 and 13) but cost 236, 260 and 240 CPU-s against 228, 268 and 237 s. After a code step with hold asserted the lag still held 77, 37, 12 and 3 % of the step at the next four compares while vbn and vbp settled, so each trial must wait about three compares, and compare-to-compare scatter of about 0.7 ps made the trim take up to five steps. Reading trim trials at the third compare of a fresh trial instead of the fifth saved about a quarter but moved the trimmed vctrl by -3.9 mV at ss_1v71_0c and -6.9 mV at ff_1v89_85c, because the lag still drifts between them. The search is unchanged.
