@@ -49,20 +49,20 @@ layout/rt_core.tcl draws one delay cell from the kit's Magic device generators a
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 3051c7d, which ran `signoff run` on both configurations. The whole-circuit benches (lock, transfer, linearity, hitphase, hittrain, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
+The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 98ee764, which ran `signoff run` on both configurations. The whole-circuit benches (lock, transfer, linearity, hits, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
 
-That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the seventh mismatch sample stopped the linearity bench, because one slice decided in swapped order at two neighbouring ramp levels, so that sample printed no figure and the interval mismatch rows had a run without a value. The offset reading was mended afterwards (see the design failures) and checked on the saved ramp tables of all ten samples of that run and by `signoff sim` of samples 1 to 7, but the whole sign-off has not been run again since. signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
+That run ended in SIGNOFF FAIL for signoff/rimtimer.toml, because its lock bench placed 16 hits of 1 ns spaced 2.125 ns after lock, and at ss_1v71_0c one hit read a bubble (lock_bubbles 1). At the slow corner a slice decides up to 0.88 ns after the hit edge and the flip-flops capture on the falling edge, so a 1 ns hit is too short there (see the design failures). The lock bench was then put back to its 1.5 ns hits spaced 4.25 ns, exactly as in the clean-clone run at commit 3051c7d, which gave 0 bubbles at every corner, ring frequencies of 251.8, 248.9 and 250.8 MHz and conversion errors of 0.63, 0.50 and 0.61 LSB. Lock time and phase error come before the hits and read the same in both runs. The whole sign-off has not been run again since. Every other row either met or failed only where signoff/pending lists it, and signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
 
 | row | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
 | lock_time | 281.8 ns (schematic) | 281.9 ns (schematic) | 281.7 ns (schematic) |
 | phase_error | -3.499 ps (schematic) | -4.134 ps (schematic) | 14.42 ps (schematic) |
-| ring_frequency | 251.8 MHz (schematic) | 248.9 MHz (schematic) | 250.8 MHz (schematic) |
-| conversion | 0.6298 LSB (schematic) | 0.4976 LSB (schematic) | 0.6098 LSB (schematic) |
-| transfer_codes | 9 codes (schematic) |  |  |
-| interval_min | 50.29 ps (schematic) | 50.9 ps (schematic) | 50.15 ps (schematic) |
-| interval_max | 75.02 ps (schematic) | 75.58 ps (schematic) | 74.33 ps (schematic) |
-| power | 17.77 mW (schematic) |  |  |
+| ring_frequency | 251.7 MHz (schematic) | 248.9 MHz (schematic) | 250.7 MHz (schematic) |
+| conversion | 0.4259 LSB (schematic) | 0.5054 LSB (schematic) | 0.5406 LSB (schematic) |
+| transfer_codes | 5 codes (schematic) |  |  |
+| interval_min | 50.38 ps (schematic) | 50.56 ps (schematic) | 50.13 ps (schematic) |
+| interval_max | 74.99 ps (schematic) | 76.3 ps (schematic) | 74.47 ps (schematic) |
+| power | 17.87 mW (schematic) |  |  |
 | powerdown |  |  | 1.632 uA (schematic) |
 | replica_stability | 81.33 deg (schematic) | 72.1 deg (schematic) | 84.86 deg (schematic) |
 | pump_stability | 60.31 deg (schematic) | 65.94 deg (schematic) | 60.76 deg (schematic) |
@@ -73,8 +73,8 @@ That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the se
 | flow_hold | 0.085 ns (configured) |  |  |
 | flow_violations | 0 violations (configured) |  |  |
 | divider_frequency | 250 MHz (schematic) | 250 MHz (schematic) | 250 MHz (schematic) |
-| reference_delay | 2.009 ns (schematic) | 2.019 ns (schematic) | 2.01 ns (schematic) |
-| lock_bubbles | 0 bits (schematic) | 0 bits (schematic) | 0 bits (schematic) |
+| reference_delay | 2.01 ns (schematic) | 2.02 ns (schematic) | 2.01 ns (schematic) |
+| lock_bubbles | 0 bits (schematic) | 1 bits (schematic) | 0 bits (schematic) |
 | dac_step | 0.08389 ns (schematic) | 1.062 ns (schematic) | 3.41 ns (schematic) |
 | pfd_reset | 125.6 ps (schematic) | 158.7 ps (schematic) | 107.7 ps (schematic) |
 | converter_skew | 0.163 ps (schematic) | 0.172 ps (schematic) | 0.323 ps (schematic) |
@@ -94,32 +94,32 @@ That run ended in SIGNOFF FAIL for signoff/rimtimer.toml: the ramp run of the se
 | hit_phase_loss | 4.145 ps (schematic) | 2.013 ps (schematic) | 4.35 ps (schematic) |
 | hit_train_period | -0.03161 % (schematic) | -0.0127 % (schematic) | -0.1586 % (schematic) |
 
-The ten fixed-seed samples at tt gave tap-to-tap intervals from 46.4 to 49.3 ps (shortest) and 76.8 to 81.7 ps (longest), all within 37.5 to 87.5 ps, searched codes from 19 to 26, slice offsets of 11.3 to 14.4 mV rms and at most 26 to 42 mV (18 to 27 ps through the node slopes) in the nine samples whose ramp run finished, and a hit skew across the array of at most 3.2 ps. After the mend, `signoff sim` of samples 1 to 7 in the project tree repeated the figures of samples 1 to 6 and gave 9.4 mV rms and 27.7 mV at most for sample 7.
+The ten fixed-seed samples at tt gave tap-to-tap intervals from 46.2 to 49.3 ps (shortest) and 76.4 to 81.2 ps (longest), all within 37.5 to 87.5 ps, searched codes from 19 to 26, slice offsets of 9.4 to 14.4 mV rms and at most 26 to 42 mV, and a hit skew across the array of at most 3.2 ps.
 
 The core's own configuration (extracted core alone) gives ring frequencies of 252.0, 250.2 and 251.1 MHz at tt, ss_1v71_0c and ff_1v89_85c with the line trimmed to one bench clock period, and ring_follow of 0.96, 1.30 and 0.93. DRC (Magic and the kit's KLayout deck), LVS and extraction pass, and the planted layout fault is caught by LVS. The drawn core's area is 114,050 um².
 
-Two locked rows miss and stand in signoff/pending with their figures. The transfer run at tt missed 9 codes: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because a cell's delay there grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (-3.5, -4.1 and 14.4 ps), with little margin at ff_1v89_85c, where the loop's limit cycle of about 8 compares leaves the mean close to the row. The ring jitter estimate meets its stretch goal at every corner.
+Two locked rows miss and stand in signoff/pending with their figures and three attempts each. The transfer run at tt missed 5 codes, 4 of which the ring's own phase never reached: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because the diode half of the cell's load is nearly off at the slow corner's low level, so a cell's delay grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (-3.5, -4.1 and 14.4 ps), with little margin at ff_1v89_85c, where the loop's limit cycle of about 8 compares leaves the mean close to the row. The ring jitter estimate meets its stretch goal at every corner. The interval rows read the crossings at one relative phase of ring and line, which pull each other in the drawn core, and interval_max moves by about 1.2 ps over that phase.
 
 The crossing runs outside sign-off are recorded in doc/crossings.md, from `make crossings` on the design of commit 989b274 (block benches and the linearity bench in two invocations). Every block bench meets its rows at all six crossings, the converter skew among them (1.15 ps at ff, 1.71 V, 85 C). The line search ends between codes 9 and 27 at four crossings but at code 31, the end of the DAC, at ss, 1.71 V, 85 C and at ff, 1.89 V, 85 C with res and cap high, which stands in signoff/pending.
 
 ## CPU time
 
-Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above, sampled every 15 s from the process table, on an 8-core machine that ran eight such runs at once. The tclsh and signoff processes around them add a few seconds a run.
+Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above, sampled every 5 s from the process table, on an 8-core machine that ran eight such runs at once. The tclsh and signoff processes around them add a few seconds a run.
 
 | bench | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
-| lock (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 34 | 34 | 36 |
-| transfer (operating point, 100 hits, power window) | 39 | | |
-| linearity (operating point, node crossings) | 7 | 9 | 8 |
-| linearity, ten fixed-seed samples at tt, with the offset ramp run | 10 to 11 each, 106 in all | | |
-| hitphase | 15 | 16 | 15 |
-| hittrain | 17 | 18 | 17 |
-| core (configuration of kind analog) | 10 | 10 | 10 |
-| powerdown, and the same under the planted hit-gate fault | | | 5 and 6 |
-| stability, startup, bias, jitter, pfd, converter, pump, slice | under 3 each (converter 3 to 7) | | |
+| lock, 1 ns hits as in that run (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 28 | 27 | 29 |
+| lock, 1.5 ns hits as now (run at 3051c7d) | 34 | 34 | 36 |
+| transfer (operating point, 100 hits from 20 ns, one hit period of power) | 30 | | |
+| linearity (operating point, node crossings from a ring snapshot) | 6 | 6 | 5 |
+| linearity, ten fixed-seed samples at tt, with the offset ramp run | 7 to 8 each, 78 in all | | |
+| hits (operating point, phase lost per hit, hit train at 5 ps) | 23 | 26 | 23 |
+| core (configuration of kind analog) | 9 | 9 | 9 |
+| powerdown, and the same under the planted hit-gate fault | | | 4 and 5 |
+| stability, startup, bias, jitter, pfd, converter, pump, slice | under 3 each (converter 3 to 6) | | |
 | flow (OpenROAD) | 4 | | |
 
-One sign-off run of both configurations sums to about 450 CPU-minutes, and the sign-off run above took 84 minutes on eight cores. Both miss the budget of 180 CPU-minutes in all, and the lock and transfer benches each exceed 30 minutes for a single run, so a sign-off run would not finish within CI's 120 minutes on two cores. `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
+One sign-off run of both configurations summed to about 352 CPU-minutes, and with the lock bench's 1.5 ns hits it sums to about 373. The sign-off run above took 76 minutes on eight cores. Both miss the budget of 180 CPU-minutes in all, the lock bench exceeds 30 minutes for a single run at every corner and the transfer bench sits at 30, so a sign-off run would not finish within CI's 120 minutes on two cores. Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much (see the design failures). `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
 
 ## Use
 
