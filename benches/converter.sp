@@ -93,12 +93,13 @@ echo "sharp_edge_ps = $&sharp_edge_ps"
 echo "converter_delay_ps = $&converter_delay_ps"
 echo "converter_skew_ps = $&converter_skew_ps"
 
-* systematic threshold of the reference converter
+* systematic threshold of the reference converter, read to about 0.2 mV from 0.5 mV steps, since
+* most points of a 0.1 mV sweep needed gmin stepping and took most of the bench's time
 let common = 0.75 * v(vdd)[0]
 let sweep_low = common - 0.02
 let sweep_high = common + 0.02
 set common = $&common
-dc vdc_ref_p $&sweep_low $&sweep_high 0.1m
+dc vdc_ref_p $&sweep_low $&sweep_high 0.5m
 meas dc trip when v(xdc.ck_ref)=$half
 let converter_threshold_mv = (trip - $common) * 1000
 echo "converter_threshold_mv = $&converter_threshold_mv"

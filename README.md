@@ -119,7 +119,7 @@ Each run uses one thread. The figures are the CPU minutes of the ngspice process
 | stability, startup, bias, jitter, pfd, converter, pump, slice | under 3 each (converter 3 to 6) | | |
 | flow (OpenROAD) | 4 | | |
 
-One sign-off run of both configurations summed to about 352 CPU-minutes, and with the lock bench's 1.5 ns hits it sums to about 373. The sign-off run above took 76 minutes on eight cores. Both miss the budget of 180 CPU-minutes in all, the lock bench exceeds 30 minutes for a single run at every corner and the transfer bench sits at 30, so a sign-off run would not finish within CI's 120 minutes on two cores. Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much (see the design failures). `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
+One sign-off run of both configurations summed to about 352 CPU-minutes, and with the lock bench's 1.5 ns hits it sums to about 373. The sign-off run above took 76 minutes on eight cores. Both miss the budget of 180 CPU-minutes in all, the lock bench exceeds 30 minutes for a single run at every corner and the transfer bench sits at 30, so a sign-off run would not finish within CI's 120 minutes on two cores. Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much (see the design failures). After that run the converter bench's threshold sweep went from 0.1 mV to 0.5 mV steps, because most of its points needed gmin stepping, and `signoff sim` of the bench at tt then took 2.0 CPU-minutes instead of 6.2 with the same converter skew (the informational threshold moved from -0.06 to -0.25 mV). `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
 
 ## Use
 
