@@ -61,8 +61,8 @@ test: rtl unit layout
 	done; \
 	exit $$status
 
-# block benches and searching benches once at the crossings, outside sign-off
-CROSSING_BENCHES := stability startup pfd converter pump slice bias linearity
+# the whole-circuit lock, the searching and the block benches once at the crossings, outside sign-off
+CROSSING_BENCHES := lock linearity stability startup pfd converter pump slice bias
 
 crossings: rtl
 	tclsh scripts/crossings.tcl crossings/rimtimer_crossings.toml build/crossings $(JOBS) $(CROSSING_BENCHES)

@@ -83,12 +83,22 @@ wrdata lock_codes.txt @VECTORS@
 
     # lock time from en, and the code and vctrl that the search left
     set en_edge [lindex [::rt::crossings $times [::rt::column $waves en] rise $half] 0]
-    set lock_edge [lindex [::rt::crossings $times [::rt::column $waves lock] rise $half] 0]
-    if {$en_edge eq "" || $lock_edge eq ""} {
-        error "lock never asserted"
+    if {$en_edge eq ""} {
+        error "en never rose"
     }
-    ::rt::figure lock_time_ns [expr {1e9 * ($lock_edge - $en_edge)}]
-    set row [lsearch -sorted -real -bisect $times $lock_edge]
+    set lock_edge [lindex [::rt::crossings $times [::rt::column $waves lock] rise $half] 0]
+    set end [lindex $times end]
+
+    # A run that never locks ends at 700 ns without hits. lock_time_ns then stays unprinted, so its
+    # row fails as not measured, and the loop is read over the last 8 compares and 64 ns of the run.
+    if {$lock_edge ne ""} {
+        ::rt::figure lock_time_ns [expr {1e9 * ($lock_edge - $en_edge)}]
+        set quiet_start $lock_edge
+    } else {
+        puts stderr "lock: lock never asserted"
+        set quiet_start [expr {$end - 34e-9}]
+    }
+    set row [lsearch -sorted -real -bisect $times $quiet_start]
     set code 0
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [::rt::level [lindex [::rt::column $waves dac$bit] $row] $supply]
@@ -96,28 +106,34 @@ wrdata lock_codes.txt @VECTORS@
     }
     ::rt::figure search_code $code
     ::rt::figure lock_vctrl_v [lindex [::rt::column $waves vctrl] $row]
-    set lost 0
-    foreach fall [::rt::crossings $times [::rt::column $waves lock] fall $half] {
-        if {$fall > $lock_edge} {
-            incr lost
+    if {$lock_edge ne ""} {
+        set lost 0
+        foreach fall [::rt::crossings $times [::rt::column $waves lock] fall $half] {
+            if {$fall > $lock_edge} {
+                incr lost
+            }
         }
+        ::rt::figure lock_losses $lost
     }
-    ::rt::figure lock_losses $lost
 
     # static phase error over the 8 quiet compares
     set phase [::rt::phase_error [::rt::crossings $times [::rt::column $waves refdiff] rise] \
-        [::rt::crossings $times [::rt::column $waves tapdiff] rise] $lock_edge [expr {$lock_edge + 32e-9}] 8]
+        [::rt::crossings $times [::rt::column $waves tapdiff] rise] $quiet_start [expr {$quiet_start + 32e-9}] 8]
     ::rt::figure phase_error_ps [expr {1e12 * $phase}]
 
     # ring over the hit window, codes read against its phase
+    set ring [::rt::crossings $times [::rt::column $waves ringdiff] rise]
+    if {$lock_edge eq ""} {
+        ::rt::figure ring_freq_mhz [expr {1e-6 * [::rt::frequency $ring [expr {$end - 66e-9}] [expr {$end - 2e-9}]]}]
+        return
+    }
     set hit_edges [::rt::crossings $times [::rt::column $waves hit] rise $half]
     if {[llength $hit_edges] != 16} {
         error "[llength $hit_edges] hits reached the converter, not 16"
     }
-    if {[lindex $hit_edges 0] < $lock_edge + 32e-9} {
+    if {[lindex $hit_edges 0] < $quiet_start + 32e-9} {
         error "the hits began inside the quiet compares"
     }
-    set ring [::rt::crossings $times [::rt::column $waves ringdiff] rise]
     ::rt::figure ring_freq_mhz [expr {1e-6 * [::rt::frequency $ring \
         [expr {[lindex $hit_edges 0] - 4.5e-9}] [expr {[lindex $hit_edges end] + 4.5e-9}]]}]
     set table [::rt::read_table [file join $folder lock_codes.txt]]

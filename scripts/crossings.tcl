@@ -16,33 +16,26 @@ proc corners_of {path} {
 
 proc main {config folder jobs benches} {
     file mkdir $folder
+    # benches in the order given, so the long ones named first start first
     set queue {}
-    foreach corner [corners_of $config] {
-        foreach bench $benches {
+    foreach bench $benches {
+        foreach corner [corners_of $config] {
             lappend queue [list $bench $corner]
         }
     }
 
-    # One signoff sim a job, at most jobs at once. A job has ended once its status file exists,
-    # because a finished background child stays in /proc until Tcl reaps it.
+    # One signoff sim a job in its own folder, at most jobs at once. A job has ended once its status
+    # file exists, because a finished background child stays in /proc until Tcl reaps it.
     set running {}
     while {[llength $queue] > 0 || [llength $running] > 0} {
-        # two runs of one bench would share its sim folder, so a bench waits for its own last run
-        set busy [lmap log $running {lindex [split [file tail $log] .] 0}]
-        set index 0
-        foreach entry $queue {
-            if {[llength $running] >= $jobs} break
+        while {[llength $queue] > 0 && [llength $running] < $jobs} {
+            set queue [lassign $queue entry]
             lassign $entry bench corner
-            if {$bench in $busy} {
-                incr index
-                continue
-            }
-            set queue [lreplace $queue $index $index]
             set log [file join $folder $bench.$corner.txt]
+            set out [file join $folder sim $bench.$corner]
             file delete $log.status
-            exec sh -c "signoff sim $config $bench --corner $corner --samples 0 > $log 2>&1; echo \$? > $log.status" &
+            exec sh -c "signoff sim $config $bench --corner $corner --samples 0 --out $out > $log 2>&1; echo \$? > $log.status" &
             lappend running $log
-            lappend busy $bench
         }
         after 2000
         set running [lmap log $running {expr {[file exists $log.status] ? [continue] : $log}}]

@@ -14,12 +14,14 @@ proc main {folder} {
     }
     puts "# Crossings"
     puts ""
-    puts "Each block's shortest bench and the searching linearity bench were run once by `make crossings` at the"
-    puts "crossings of process, supply, temperature and passives that the specification's ranges allow, outside the"
-    puts "sign-off corners (crossings/rimtimer_crossings.toml). The block benches simulate schematics, and the"
-    puts "linearity bench simulates the drawn core as extracted. This file is written by scripts/crossings_report.tcl"
-    puts "from the output of that run, and every figure and row verdict it printed is kept, failures too. An exit of 1"
-    puts "marks a run in which a row missed or a figure was not measured."
+    puts "Each bench below was run once at the crossings of process, supply, temperature and passives that the"
+    puts "specification's ranges allow, outside the sign-off corners (crossings/rimtimer_crossings.toml). A crossing"
+    puts "missing from a bench's table was not run for that bench. The lock bench simulates the whole circuit and"
+    puts "the linearity bench the line search and node crossings, both with the drawn core as extracted. The"
+    puts "block benches simulate schematics, except the bias bench's line, which is the extracted core. This"
+    puts "file is written by scripts/crossings_report.tcl from the output of those runs, and every figure and row"
+    puts "verdict they printed is kept, failures too. An exit of 1 marks a run in which a row missed or a figure"
+    puts "was not measured."
     set current ""
     foreach path $runs {
         set name [file rootname [file tail $path]]

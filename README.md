@@ -128,7 +128,7 @@ One sign-off run of both configurations summed to about 352 CPU-minutes, and wit
 | `make sim` | runs the whole converter at typical (the lock and transfer benches at tt_1v80_27c) and prints its figures |
 | `make test` | builds the start-up logic and the core layout, runs the unit tests of the scripts, and runs `signoff run` on each configuration in signoff/ with one job for every core and every 3.5 GB of memory, and the core's configuration beside it with two jobs |
 | `make layout`, `make layout-plot` | draws the core into build/layout/ and renders doc/plots/rt_core.png |
-| `make crossings` | runs the block benches and the linearity search once at the crossings of crossings/rimtimer_crossings.toml and writes doc/crossings.md |
+| `make crossings` | runs the lock bench, the linearity search and the block benches once at the crossings of crossings/rimtimer_crossings.toml, each in its own folder, and writes doc/crossings.md |
 
 `signoff` is a required tool: it judges every row of the specification over the corners from the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `.ci/run` prints. The other tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout with the SKY130 kit in $PDK_ROOT, OpenROAD-flow-scripts, and tclsh with tcllib.
 
