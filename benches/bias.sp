@@ -63,7 +63,7 @@ vdac2 dac2 0 0
 vdac3 dac3 0 0
 vdac4 dac4 0 0
 xcore ck_line ck_line_b ck_ref ck_ref_b en hold kick dac0 dac1 dac2 dac3 dac4 vctrl vbref_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 ref_p ref_n vdd 0 rt_core
-xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6
+xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=6
 xlineload lt0 lt1 lt2 lt3 lt4 lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lhit0 lhit1 lhit2 lhit3 lhit4 lhit5 lhit6 lhit7 lhitb0 lhitb1 lhitb2 lhitb3 lhitb4 lhitb5 lhitb6 lhitb7 vdd 0 rt_line_load
 vidle idle 0 0
 vbusy busy 0 {vdd}

@@ -103,7 +103,7 @@ proc ::hits::train_deck {supply point step} {
     variable train_start
     variable train_stop
     set lines [list [circuit $supply $point "pulse(0 {vdd} $train_start 50p 50p 3.95n 8n 2)"] \
-        "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6" \
+        "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=6" \
         ".tran 0.1n $train_stop 0 $step"]
     lappend lines [string trim {
 .control

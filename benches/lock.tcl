@@ -20,6 +20,8 @@ proc main {} {
 
     # From power-down until lock asserts, then 8 quiet compares and 16 hits that step 250 ps
     # against the ring. The hits are placed once lock is seen, because the lock time is the result.
+    # The step cap is 20 ps: at 50 ps the reference converter's delay read 18 ps longer and the loop
+    # held a 30 ps phase error at tt for 45 compares in a periodic steady state (see the design failures).
     set body [string map [list @CODES@ $codes @VECTORS@ $vectors @HALF@ [expr {$supply / 2.0}] @VDD@ $supply] {
 vdd vdd 0 {vdd}
 ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -40,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(lock) v(hit) v(xdut.ck_line) v(xdut.ck_ref) v(xdut.ref_p) v(xdut.ref_n) v(xdut.lt7) v(xdut.lt15) v(xdut.ph0) v(xdut.ph8) v(xdut.vctrl) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) @VECTORS@
 stop when v(lock) > @HALF@
-tran 0.1n 700n 0 50p
+tran 0.1n 700n 0 20p
 let lock_seen = time[length(time) - 1]
 echo "lock_seen = $&lock_seen"
 let hits_start = lock_seen + 36e-9

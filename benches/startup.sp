@@ -23,7 +23,7 @@ rd3 d3_source dac3 500
 rd4 d4_source dac4 500
 
 xbias en hold dac0 dac1 dac2 dac3 dac4 vctrl vmid vbref vbn vbp vrep vrep vdd 0 rt_replica_bias
-xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=6
 * bias rail wiring of the drawn core, as extracted
 cwbn vbn 0 133f
 cwbp vbp 0 72f

@@ -377,8 +377,8 @@ set bias_parts {
     mos xmsw4 pfet 0.5 0.15 16 vbn dac4_b nd4
     mos xmdump4 pfet 0.5 0.15 16 vss dac4 nd4
     fingers xmd4 16 pfet 0.42 2 nd4 nu vdd
-    fingers xmb0 46 pfet 0.42 2 vbn nu vdd
-    fingers xmu 54 pfet 0.42 2 nux nu vdd
+    fingers xmb0 24 pfet 0.42 2 vbn nu vdd
+    fingers xmu 27 pfet 0.42 2 nux nu vdd
     mos xmp6 pfet 0.42 0.15 1 nu en vdd
     mos xmk3 nfet 1 0.5 1 nu nk vss
     mos xmua5 pfet 2 1 1 nu nua vdd
@@ -402,7 +402,7 @@ set bias_parts {
     mos xmg1 nfet 8 0.5 1 ng1 vctrl sg1
     mos xmg5 pfet 2 1 1 ng1 ng1 vdd
     mos xmg6 pfet 2 1 1 vbn ng1 vdd
-    mos xmn nfet 2 0.5 1 vbn vbn vss
+    mos xmn nfet 1.25 0.5 1 vbn vbn vss
     mos xmp4 nfet 0.42 0.15 1 vbn en_b vss
     mos xmv1 pfet 1 0.15 1 ndiv en_b vdd
     mos xmh nfet 1 0.15 1 vctrl hold vmid
@@ -417,7 +417,7 @@ set bias_parts {
     mos xma5 pfet 4 0.5 1 vbp na1 vdd
     mos xmp5 nfet 0.42 0.15 1 vbp en_b vss
     res xrs 5 rs vss
-    res xru 15 nux vss
+    res xru 31 nux vss
     res xrg 33 sg1 vss
     res xrv1 40 ndiv vmid
     res xrv2 40 vmid vss

@@ -6,8 +6,8 @@ namespace eval ::deckrun {
     # A trim lag of 0.5 ps moves the line delay by 0.025 %, far below the lag's own wander over a trial.
     variable trim_tolerance 0.5e-12
 
-    # delay slope of the line against vctrl, -532 to -734 ps/V over the corners
-    variable typical_slope -650e-12
+    # delay slope of the line against vctrl, -714 to -1078 ps/V over the corners and crossings
+    variable typical_slope -900e-12
 }
 
 proc ::deckrun::environment {name} {
@@ -191,7 +191,7 @@ proc ::deckrun::line_circuit {{ring_load caps}} {
     lappend lines "xpfd lt7 lt15 ref_p ref_n vbref en up up_b dn dn_b lead near vdd 0 rt_pfd"
     lappend lines {*}[route_wires $taps]
     lappend lines \
-        "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6" \
+        "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=6" \
         "vtrim trim 0 {vdd/2}" \
         "rtrim trim vctrl 1e12"
     return [join $lines \n]

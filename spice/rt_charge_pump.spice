@@ -93,6 +93,6 @@ xmbp8 idle fold_c vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 xrsense idle sense vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ shortest, about 1.5 kohm with its heads
 
 * capacitors, loop value scales with the width of xcloop
-xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=6 $ 150 fF, a loop gain near 0.3 per compare with the line gain near 0.5 ns/V
+xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=6 $ 240 fF, a loop gain near 0.3 per compare with the line gain near 0.9 ns/V
 xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, dominant pole of the buffer
 .ends rt_charge_pump

@@ -21,7 +21,7 @@ VCDL taps -> rt_line_load (the same network, preamplifiers and latch inputs) <- 
 | rt_ref_divider | spice/rt_ref_divider.spice | en-gated clock, toggle and sampling flip-flops |
 | rt_core | spice/rt_core.spice, layout/rt_core.tcl | shapers, pre-cells, VCDL of eight cells and the end cell, ring of eight cells, dummy cells, replica bias, drawn in Magic |
 | rt_pfd | spice/rt_pfd.spice | two differential-to-CMOS converters, three-state PFD, arbiter phase sampler |
-| rt_charge_pump | spice/rt_charge_pump.spice | current-steering pump, idle-node buffer, 150 fF cap_mim_m3_1 |
+| rt_charge_pump | spice/rt_charge_pump.spice | current-steering pump, idle-node buffer, 240 fF cap_mim_m3_1 |
 | rt_slice | spice/rt_slice.spice | four interpolator units, cascoded preamplifier half, StrongARM latch, SR latch |
 | rt_slice_array | spice/rt_slice_array.spice | 64 folded slices and flip-flops, en-gated hit tree |
 | rt_line_load | spice/rt_line_load.spice | the interpolator network, preamplifiers and latch input stages on the VCDL taps |
