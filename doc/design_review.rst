@@ -77,7 +77,7 @@ The architecture was reviewed before design work by reviewers who had no part in
      - hit_load row of the slice bench, and the phase lost per isolated hit (hits bench) at every corner.
    * - Whole-circuit runs at a 20 ps step cap advance about 6 CPU-s per ns, so the lock bench alone takes over an hour a corner.
      - serious
-     - Whole-circuit runs use a 50 ps cap, which ran 1.65 times faster with the ring period within 0.15 % of the 20 ps run. Block benches and node crossings keep 20 ps.
+     - Whole-circuit runs use a 50 ps cap, which ran 1.65 times faster with the ring period within 0.15 % of the 20 ps run, except the lock bench, whose pump pulses need 20 ps (see the design failures). Block benches and node crossings keep 20 ps.
      - CPU minutes of every bench recorded from each sign-off run.
    * - Each ring phase carries about 100 fF (eight latch inputs, eight dummies, 16 units and wire), not 60 to 80 fF, and the slice offset is near 10 mV rather than 3 mV.
      - minor
@@ -91,6 +91,10 @@ The architecture was reviewed before design work by reviewers who had no part in
      - serious
      - The DAC unit current follows the cells' need (see the design failures), so every corner and crossing ends inside the code range with fine range left either way.
      - search_code row of the linearity bench at every corner, the bias bench, and the crossing runs of doc/crossings.md.
+   * - At ss, 1.71 V, 85 C, res and cap high, the search railed at code 31; no lock.
+     - serious
+     - Diode cut to 1.25 um, tails at 6.4 times its current; 240 fF loop cap.
+     - lock, linearity and bias benches at the crossings.
    * - The interval rows were read with hold asserted, so the ring ran at 4.12 ns at tt and 3.85 ns at ff instead of 4 ns.
      - serious
      - The linearity bench trims vctrl after the DAC search until the eight line cells delay one bench clock period, then reads the node crossings and prints the ring period beside them.

@@ -49,33 +49,33 @@ layout/rt_core.tcl draws one delay cell from the kit's Magic device generators a
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 98ee764, which ran `signoff run` on both configurations. The whole-circuit benches (lock, transfer, linearity, hits, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
+The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 94bda2c, which ran `signoff run` on both configurations with JOBS=5 (one job fewer than this 8-core, 23 GB machine gives, because crossing runs shared the machine). The whole-circuit benches (lock, transfer, linearity, hits, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
 
-That run ended in SIGNOFF FAIL for signoff/rimtimer.toml, because its lock bench placed 16 hits of 1 ns spaced 2.125 ns after lock, and at ss_1v71_0c one hit read a bubble (lock_bubbles 1). At the slow corner a slice decides up to 0.88 ns after the hit edge and the flip-flops capture on the falling edge, so a 1 ns hit is too short there (see the design failures). The lock bench was then put back to its 1.5 ns hits spaced 4.25 ns, exactly as in the clean-clone run at commit 3051c7d, which gave 0 bubbles at every corner, ring frequencies of 251.8, 248.9 and 250.8 MHz and conversion errors of 0.63, 0.50 and 0.61 LSB. Lock time and phase error come before the hits and read the same in both runs. The whole sign-off has not been run again since. Every other row either met or failed only where signoff/pending lists it, and signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
+That run ended in SIGNOFF FAIL for signoff/rimtimer.toml. Besides the rows that signoff/pending lists, hit_train_period missed at ff_1v89_85c: the ring period under a 125 MHz hit train shortened by 0.313 %, against a row of 0.2 % and -0.159 % in the run at commit 98ee764, so the smaller bias diode made the ring more sensitive to the hits there; it stands in signoff/pending. signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
 
 | row | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
-| lock_time | 281.8 ns (schematic) | 281.9 ns (schematic) | 281.7 ns (schematic) |
-| phase_error | -3.499 ps (schematic) | -4.134 ps (schematic) | 14.42 ps (schematic) |
-| ring_frequency | 251.7 MHz (schematic) | 248.9 MHz (schematic) | 250.7 MHz (schematic) |
-| conversion | 0.4259 LSB (schematic) | 0.5054 LSB (schematic) | 0.5406 LSB (schematic) |
-| transfer_codes | 5 codes (schematic) |  |  |
-| interval_min | 50.38 ps (schematic) | 50.56 ps (schematic) | 50.13 ps (schematic) |
-| interval_max | 74.99 ps (schematic) | 76.3 ps (schematic) | 74.47 ps (schematic) |
-| power | 17.87 mW (schematic) |  |  |
-| powerdown |  |  | 1.632 uA (schematic) |
-| replica_stability | 81.33 deg (schematic) | 72.1 deg (schematic) | 84.86 deg (schematic) |
+| lock_time | 281.7 ns (schematic) | 281.9 ns (schematic) | 281.6 ns (schematic) |
+| phase_error | 9.35 ps (schematic) | 5.509 ps (schematic) | 4.409 ps (schematic) |
+| ring_frequency | 250.9 MHz (schematic) | 249.7 MHz (schematic) | 250.5 MHz (schematic) |
+| conversion | 0.4355 LSB (schematic) | 0.5871 LSB (schematic) | 0.5824 LSB (schematic) |
+| transfer_codes | 2 codes (schematic) |  |  |
+| interval_min | 50.36 ps (schematic) | 50.53 ps (schematic) | 50.3 ps (schematic) |
+| interval_max | 74.99 ps (schematic) | 76.43 ps (schematic) | 74.69 ps (schematic) |
+| power | 17.78 mW (schematic) |  |  |
+| powerdown |  |  | 1.636 uA (schematic) |
+| replica_stability | 81.85 deg (schematic) | 74.81 deg (schematic) | 85.02 deg (schematic) |
 | pump_stability | 60.31 deg (schematic) | 65.94 deg (schematic) | 60.76 deg (schematic) |
-| startup | 36.73 ns (schematic) | 45.57 ns (schematic) | 31.85 ns (schematic) |
-| jitter | 1.657 ps rms (schematic) | 1.102 ps rms (schematic) | 1.233 ps rms (schematic) |
+| startup | 46.21 ns (schematic) | 57.31 ns (schematic) | 40.46 ns (schematic) |
+| jitter | 1.657 ps rms (schematic) | 1.102 ps rms (schematic) | 1.234 ps rms (schematic) |
 | logic_reset | 0 outputs (configured) |  |  |
 | flow_setup | 0.139 ns (configured) |  |  |
 | flow_hold | 0.085 ns (configured) |  |  |
 | flow_violations | 0 violations (configured) |  |  |
 | divider_frequency | 250 MHz (schematic) | 250 MHz (schematic) | 250 MHz (schematic) |
-| reference_delay | 2.01 ns (schematic) | 2.02 ns (schematic) | 2.01 ns (schematic) |
-| lock_bubbles | 0 bits (schematic) | 1 bits (schematic) | 0 bits (schematic) |
-| dac_step | 0.08389 ns (schematic) | 1.062 ns (schematic) | 3.41 ns (schematic) |
+| reference_delay | 2.012 ns (schematic) | 2.016 ns (schematic) | 2.013 ns (schematic) |
+| lock_bubbles | 0 bits (schematic) | 0 bits (schematic) | 0 bits (schematic) |
+| dac_step | 1.16 ns (schematic) | 3.174 ns (schematic) | 3.514 ns (schematic) |
 | pfd_reset | 125.6 ps (schematic) | 158.7 ps (schematic) | 107.7 ps (schematic) |
 | converter_skew | 0.163 ps (schematic) | 0.172 ps (schematic) | 0.323 ps (schematic) |
 | pump_mismatch | 1.227 % (schematic) | 0.8511 % (schematic) | 1.261 % (schematic) |
@@ -83,43 +83,41 @@ That run ended in SIGNOFF FAIL for signoff/rimtimer.toml, because its lock bench
 | pfd_near | 1 pass (schematic) | 1 pass (schematic) | 1 pass (schematic) |
 | slice_decisions | 0 errors (schematic) | 0 errors (schematic) | 0 errors (schematic) |
 | hit_load | 0.03395 % (schematic) | 0.03422 % (schematic) | 0.03685 % (schematic) |
-| search_code | 23 code (schematic) | 22 code (schematic) | 13 code (schematic) |
-| fine_range_up | 5.469 steps (schematic) | 5.043 steps (schematic) | 5.183 steps (schematic) |
-| fine_range_down | 4.306 steps (schematic) | 3.397 steps (schematic) | 5.093 steps (schematic) |
-| line_delay_code0 | 2.678 ns (schematic) | 2.97 ns (schematic) | 2.286 ns (schematic) |
-| line_delay_code31 | 1.607 ns (schematic) | 1.782 ns (schematic) | 1.379 ns (schematic) |
-| unit_stability | 65.75 deg (schematic) | 69.12 deg (schematic) | 63.48 deg (schematic) |
-| startup_wait | 36.73 ns (schematic) | 45.57 ns (schematic) | 31.85 ns (schematic) |
-| bias_power | 0.7575 mW (schematic) | 0.5966 mW (schematic) | 0.9794 mW (schematic) |
-| hit_phase_loss | 4.145 ps (schematic) | 2.013 ps (schematic) | 4.35 ps (schematic) |
-| hit_train_period | -0.03161 % (schematic) | -0.0127 % (schematic) | -0.1586 % (schematic) |
+| search_code | 15 code (schematic) | 14 code (schematic) | 10 code (schematic) |
+| fine_range_up | 5.295 steps (schematic) | 4.782 steps (schematic) | 5.024 steps (schematic) |
+| fine_range_down | 4.217 steps (schematic) | 3.287 steps (schematic) | 4.998 steps (schematic) |
+| line_delay_code0 | 2.827 ns (schematic) | 3.098 ns (schematic) | 2.4 ns (schematic) |
+| line_delay_code31 | 1.326 ns (schematic) | 1.468 ns (schematic) | 1.147 ns (schematic) |
+| unit_stability | 58.92 deg (schematic) | 62.95 deg (schematic) | 56.39 deg (schematic) |
+| startup_wait | 46.21 ns (schematic) | 57.31 ns (schematic) | 40.46 ns (schematic) |
+| bias_power | 0.727 mW (schematic) | 0.5752 mW (schematic) | 0.9362 mW (schematic) |
+| hit_phase_loss | 5.672 ps (schematic) | 2.384 ps (schematic) | -6.919 ps (schematic) |
+| hit_train_period | -0.0452 % (schematic) | 0.04234 % (schematic) | -0.3126 % (schematic) |
 
-The ten fixed-seed samples at tt gave tap-to-tap intervals from 46.2 to 49.3 ps (shortest) and 76.4 to 81.2 ps (longest), all within 37.5 to 87.5 ps, searched codes from 19 to 26, slice offsets of 9.4 to 14.4 mV rms and at most 26 to 42 mV, and a hit skew across the array of at most 3.2 ps.
+The ten fixed-seed samples at tt gave tap-to-tap intervals from 45.6 to 51.3 ps (shortest) and 75.6 to 83.9 ps (longest), all within 37.5 to 87.5 ps, searched codes from 14 to 17, slice offsets of 9.4 to 14.4 mV rms and at most 26 to 42 mV, and a hit skew across the array of at most 3.2 ps.
 
-The core's own configuration (extracted core alone) gives ring frequencies of 252.0, 250.2 and 251.1 MHz at tt, ss_1v71_0c and ff_1v89_85c with the line trimmed to one bench clock period, and ring_follow of 0.96, 1.30 and 0.93. DRC (Magic and the kit's KLayout deck), LVS and extraction pass, and the planted layout fault is caught by LVS. The drawn core's area is 114,050 um².
+The core's own configuration (extracted core alone) gives ring frequencies of 252.0, 250.2 and 251.0 MHz at tt, ss_1v71_0c and ff_1v89_85c with the line trimmed to one bench clock period, and ring_follow of 0.96, 1.30 and 0.94. DRC (Magic and the kit's KLayout deck), LVS and extraction pass, and the planted layout fault is caught by LVS. The drawn core's area is 86,480 um².
 
-Two locked rows miss and stand in signoff/pending with their figures and three attempts each. The transfer run at tt missed 5 codes, 4 of which the ring's own phase never reached: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because the diode half of the cell's load is nearly off at the slow corner's low level, so a cell's delay grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (-3.5, -4.1 and 14.4 ps), with little margin at ff_1v89_85c, where the loop's limit cycle of about 8 compares leaves the mean close to the row. The ring jitter estimate meets its stretch goal at every corner. The interval rows read the crossings at one relative phase of ring and line, which pull each other in the drawn core, and interval_max moves by about 1.2 ps over that phase.
+Two locked rows miss and stand in signoff/pending with their figures and three attempts each, and a third row, hit_train_period at ff_1v89_85c, misses since the bias change (see above). The transfer run at tt missed 2 codes (20 and 51), neither of which the ring's own phase reached: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because the diode half of the cell's load is nearly off at the slow corner's low level, so a cell's delay grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (9.4, 5.5 and 4.4 ps at tt, ss_1v71_0c and ff_1v89_85c), read by the lock bench at a 20 ps step cap; at 50 ps the loop could hold a 30 ps error at tt (see the design failures). The ring jitter estimate meets its stretch goal at every corner. The interval rows read the crossings at one relative phase of ring and line, which pull each other in the drawn core, and interval_max moves by about 1.2 ps over that phase.
 
-The crossing runs outside sign-off are recorded in doc/crossings.md, from `make crossings` on the design of commit 989b274 (block benches and the linearity bench in two invocations). Every block bench meets its rows at all six crossings, the converter skew among them (1.15 ps at ff, 1.71 V, 85 C). The line search ends between codes 9 and 27 at four crossings but at code 31, the end of the DAC, at ss, 1.71 V, 85 C and at ff, 1.89 V, 85 C with res and cap high, which stands in signoff/pending.
+The crossing runs outside sign-off are recorded in doc/crossings.md, from runs at commit 94bda2c, each a `signoff sim` in its own folder as `make crossings` runs them: the bias, stability, startup, pump and linearity benches at all seven crossings, and the lock bench at ss, 1.71 V, 85 C with res and cap high. The pfd, converter and slice benches, and the lock bench at the other six crossings, were not run for that file; the three block benches drive blocks that this change left alone, and at commit b88f161 they met their rows at every crossing except the slice bench's first decision at ss, 1.71 V, 85 C with res and cap high, which stands in signoff/pending. The crossings are ss, 1.71 V, 0 C; ff, 1.71 V, 85 C; ss, 1.71 V, 85 C and ff, 1.89 V, 0 C with typical res and cap; ss, 1.71 V, 0 C with res and cap low; and ff, 1.89 V, 85 C and ss, 1.71 V, 85 C with res and cap high. Of the sign-off corners, ss_1v71_0c runs res and cap high and ff_1v89_85c runs them low. Every bench that ran meets its rows at every crossing, except the lock bench's model_agreement row, which waits for the real-number model. The line search ends between codes 6 and 25 (linearity bench, extracted core), and at ss, 1.71 V, 85 C with res and cap high the DLL locks 281.9 ns after en with code 25, a static phase error of 1.6 ps and the ring at 252.5 MHz (lock bench, extracted core).
 
 ## CPU time
 
-Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above, sampled every 5 s from the process table, on an 8-core machine that ran eight such runs at once. The tclsh and signoff processes around them add a few seconds a run.
+Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above (commit 94bda2c), sampled every 5 s from the process table, on an 8-core machine that ran seven such runs of the sign-off and up to three crossing runs at once. Sampling began about 4 minutes after the run started, but a process's CPU time is cumulative, so only runs that ended before then could be missed; none of the runs in the table is missing. The tclsh and signoff processes around them add a few seconds a run.
 
 | bench | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
-| lock, 1 ns hits as in that run (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 28 | 27 | 29 |
-| lock, 1.5 ns hits as now (run at 3051c7d) | 34 | 34 | 36 |
-| transfer (operating point, 100 hits from 20 ns, one hit period of power) | 30 | | |
-| linearity (operating point, node crossings from a ring snapshot) | 6 | 6 | 5 |
-| linearity, ten fixed-seed samples at tt, with the offset ramp run | 7 to 8 each, 78 in all | | |
-| hits (operating point, phase lost per hit, hit train at 5 ps) | 23 | 26 | 23 |
-| core (configuration of kind analog) | 9 | 9 | 9 |
-| powerdown, and the same under the planted hit-gate fault | | | 4 and 5 |
-| stability, startup, bias, jitter, pfd, converter, pump, slice | under 3 each (converter 3 to 6) | | |
-| flow (OpenROAD) | 4 | | |
+| lock, at a 20 ps step cap (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 50 | 49 | 48 |
+| transfer (operating point, 100 hits from 20 ns, one hit period of power) | 31 | | |
+| linearity (operating point, node crossings from a ring snapshot) | 6 | 5 | 6 |
+| linearity, ten fixed-seed samples at tt, with the offset ramp run | 6 to 8 each, 72 in all | | |
+| hits (operating point, phase lost per hit, hit train at 5 ps) | 20 | 20 | 19 |
+| core (configuration of kind analog) | 8 | 8 | 8 |
+| powerdown, and the same under the planted hit-gate fault | | | 4 and 4 |
+| stability, startup, bias, jitter, pfd, converter, pump, slice | under 2 each | | |
 
-One sign-off run of both configurations summed to about 352 CPU-minutes, and with the lock bench's 1.5 ns hits it sums to about 373. The sign-off run above took 76 minutes on eight cores. Both miss the budget of 180 CPU-minutes in all, the lock bench exceeds 30 minutes for a single run at every corner and the transfer bench sits at 30, so a sign-off run would not finish within CI's 120 minutes on two cores. Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much (see the design failures). After that run the converter bench's threshold sweep went from 0.1 mV to 0.5 mV steps, because most of its points needed gmin stepping, and `signoff sim` of the bench at tt then took 2.0 CPU-minutes instead of 6.2 with the same converter skew (the informational threshold moved from -0.06 to -0.25 mV). `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
+The ngspice runs of both configurations summed to about 376 CPU-minutes, and the flow (OpenROAD) adds about 4. The spec check of signoff/rimtimer.toml took 82 minutes and the whole `.ci/run` about 92 minutes on eight cores with five jobs. The sum misses the budget of 180 CPU-minutes in all, and every lock run exceeds 45 minutes, so a sign-off run would not finish within CI's 120 minutes on two cores. Moving the lock bench from a 50 ps to a 20 ps step cap added about 15 CPU-minutes a corner (see the design failures). Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much. `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
 
 ## Use
 

@@ -258,3 +258,11 @@ To save CPU time the lock bench once placed 16 hits of 1 ns spaced 2.125 ns afte
 ## Search in one transient cost as much as fresh trials
 
 A line search in one transient, with the DAC code and trim altered at checked pauses, found the same codes (23, 22 and 13) but cost 236, 260 and 240 CPU-s against 228, 268 and 237 s. After a code step with hold asserted the lag still held 77, 37, 12 and 3 % of the step at the next four compares while vbn and vbp settled, so each trial must wait about three compares, and compare-to-compare scatter of about 0.7 ps made the trim take up to five steps. Reading trim trials at the third compare of a fresh trial instead of the fifth saved about a quarter but moved the trimmed vctrl by -3.9 mV at ss_1v71_0c and -6.9 mV at ff_1v89_85c, because the lag still drifts between them. The search is unchanged.
+
+## Coarse range short at the slow, hot crossing with res and cap high
+
+At ss, 1.71 V, 85 C with res and cap high the lock bench on the extracted core (crossing run at commit b88f161) ended its search at code 31, vctrl climbed to 1.42 V, tap 8 stayed 85.7 ps behind the reference, lock never asserted and the ring ran at 240.33 MHz. The linearity bench there found the line 263 ps longer than the period at code 31 with vctrl at vmid and still 103 ps long at 1.305 V. The DAC unit is vmid across res_high_po, which gives less current with res high just where the high capacitor corner slows the cells: the bias bench (schematic) gave 189 uA of tail at code 0 there against 252 uA at the fastest crossing, and the need spread wider than 31 steps of 4.3 uA could cover (about 34 were needed). The bias diode now has 1.25 of the tail's 8 um instead of 2, so the tails run at 6.4 times the diode current, the base current has 24 fingers instead of 46, and the unit branch runs about 29 uA in 27 fingers instead of 58 uA in 54. The fine path scales with the diode, so the line's slope against vctrl rose from -540 to -700 ps/V to -715 to -1078 ps/V (linearity bench, scratch runs), and the loop capacitor went from 150 to 240 fF to keep the loop gain per compare. The diode change alone took bias_power to 1.005 mW at ff_1v89_85c, hence the halved unit branch. A replica of quarter-size devices (1 um wide) fell into another width bin of the kit's models and lengthened the code-0 line to 3.62 ns at the slow crossing, so it was not kept. The bias now starts more slowly, 59.8 ns against 51.8 ns at ss_1v71_0c_rclow (startup bench, schematic), inside startup_wait's 70 ns.
+
+## Loop held 30 ps off by a repeating time grid
+
+With the mended DAC, the lock bench's deck at tt at a 50 ps step cap, run on to 700 ns without hits, held tap 8 about 30 ps behind the reference for 45 compares (221 to 400 ns) with vctrl flat at 0.808 V, although the PFD's up pulse ran 148.6 ps against 129.8 ps for down. The time points fell at the same offsets in every compare, 50 ps apart through the pump pulses, so the pump's charge came out the same each time and summed to nothing; the run then left that state and wandered within 13 ps of zero. The same deck at a 20 ps cap settled at +7 to +11 ps from 245 ns, and the reference converter's delay read 274.3 ps instead of 292.7 ps. A 150 fF loop capacitor, or 1 pF more on vbn, missed the stuck state at 50 ps only by where the grid fell, so neither was taken as a fix. The lock bench now runs at a 20 ps cap, which costs about 1.65 times the CPU. A 10 ps run to check convergence was stopped for memory before it ended, so the 20 ps figures are not checked against a finer grid.
