@@ -14,11 +14,10 @@ namespace eval ::hits {
     variable hit_spacing 11e-9
     variable phase_stop 63.3e-9
 
-    # At ff_1v89_85c the ring still settles from the snapshot through the quiet window, which then
-    # reads about 6 ps long and makes up most of the period change there.
-    variable quiet_start 5e-9
-    variable train_start 17e-9
-    variable train_stop 28.5e-9
+    # The ring still settles from its snapshot through the train (by about 20 ps a period at
+    # ff_1v89_85c), so the busy period is read against a twin run without hits over the same window.
+    variable train_start 9e-9
+    variable train_stop 20.5e-9
 }
 
 proc ::hits::step {name default} {
@@ -98,11 +97,13 @@ wrdata hits_phase_waves.txt ringdiff hit reference
     return [join $lines \n]
 }
 
-# With hold low and no pump, the loop capacitor holds vctrl at the operating point through both windows.
-proc ::hits::train_deck {supply point step} {
+# With hold low and no pump, the loop capacitor holds vctrl at the operating point. The twin holds hit low.
+proc ::hits::train_deck {supply point step {twin 0}} {
     variable train_start
     variable train_stop
-    set lines [list [circuit $supply $point "pulse(0 {vdd} $train_start 50p 50p 3.95n 8n 2)"] \
+    set source [expr {$twin ? "0" : "pulse(0 {vdd} $train_start 50p 50p 3.95n 8n 2)"}]
+    set waves [expr {$twin ? "hits_twin_waves.txt" : "hits_train_waves.txt"}]
+    set lines [list [circuit $supply $point $source] \
         "xloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=6" \
         ".tran 0.1n $train_stop 0 $step"]
     lappend lines [string trim {
@@ -119,10 +120,10 @@ let hitfar = v(xslices.hit7)
 let hitbfar = v(xslices.hitb7)
 let hitline = v(lhit0)
 let hitbline = v(lhitb0)
-wrdata hits_train_waves.txt ringdiff hit hitnear hitbnear hitfar hitbfar hitline hitbline
+wrdata WAVES ringdiff hit hitnear hitbnear hitfar hitbfar hitline hitbline
 .endc
 }]
-    return [join $lines \n]
+    return [string map [list WAVES $waves] [join $lines \n]]
 }
 
 proc ::hits::phase_figures {table supply} {
@@ -156,27 +157,33 @@ proc ::hits::phase_figures {table supply} {
     ::rt::figure hit_phase_loss_ps [::rt::worst_signed $losses]
 }
 
-proc ::hits::train_figures {table supply} {
-    variable quiet_start
+# mean ring period over two periods (one hit period) from the train start, rising and falling
+# crossings apart, in the train run and in its twin
+proc ::hits::period_figures {table twin supply} {
     variable train_start
-    set times [::rt::column $table time]
-    set rising [::rt::crossings $times [::rt::column $table ringdiff] rise]
-    set falling [::rt::crossings $times [::rt::column $table ringdiff] fall]
     set level [expr {$supply / 2.0}]
-    set hit_edges [::rt::crossings $times [::rt::column $table hit] rise $level]
-    if {[llength $hit_edges] != 2} {
-        error "[llength $hit_edges] hits reached the converter in the train run, not 2"
+    set periods {}
+    foreach run [list $twin $table] count {0 2} name {twin train} {
+        set times [::rt::column $run time]
+        set hits [llength [::rt::crossings $times [::rt::column $run hit] rise $level]]
+        if {$hits != $count} {
+            error "$hits hits reached the converter in the $name run, not $count"
+        }
+        set difference [::rt::column $run ringdiff]
+        set window_end [expr {$train_start + 12e-9}]
+        lappend periods [::rt::mean [list \
+            [::rt::mean_period [::rt::crossings $times $difference rise] $train_start 2 $window_end] \
+            [::rt::mean_period [::rt::crossings $times $difference fall] $train_start 2 $window_end]]]
     }
-
-    # two ring periods quiet, ended before the first hit, and two ring periods (one hit period) inside the train
-    set train_end [expr {$train_start + 12e-9}]
-    set quiet [::rt::mean [list [::rt::mean_period $rising $quiet_start 2 $train_start] \
-        [::rt::mean_period $falling $quiet_start 2 $train_start]]]
-    set busy [::rt::mean [list [::rt::mean_period $rising $train_start 2 $train_end] \
-        [::rt::mean_period $falling $train_start 2 $train_end]]]
+    lassign $periods quiet busy
     ::rt::figure hit_train_quiet_period_ns [expr {1e9 * $quiet}]
     ::rt::figure hit_train_busy_period_ns [expr {1e9 * $busy}]
     ::rt::figure hit_train_period_change_pct [::rt::change_pct $quiet $busy]
+}
+
+proc ::hits::train_figures {table supply} {
+    set times [::rt::column $table time]
+    set level [expr {$supply / 2.0}]
 
     # hit against inverted hit at the first and last slice leaves and at a line leaf
     foreach leaf {near far line} {
@@ -203,12 +210,20 @@ proc main {} {
     ::deckrun::run phase [::deckrun::deck "rimtimer phase lost per hit" $deck {benches/slice_ff_load.inc}]
     ::hits::phase_figures [::rt::read_table [file join $folder hits_phase_waves.txt]] $supply
 
-    set deck [::hits::train_deck $supply $point [::hits::step HITS_TRAIN_STEP 5p]]
+    set step [::hits::step HITS_TRAIN_STEP 5p]
+    set deck [::hits::train_deck $supply $point $step]
     ::deckrun::run train [::deckrun::deck "rimtimer hit train" $deck {benches/slice_ff_load.inc}]
-    ::hits::train_figures [::rt::read_table [file join $folder hits_train_waves.txt]] $supply
+    set deck [::hits::train_deck $supply $point $step 1]
+    ::deckrun::run twin [::deckrun::deck "rimtimer hit train twin" $deck {benches/slice_ff_load.inc}]
+    set train [::rt::read_table [file join $folder hits_train_waves.txt]]
+    ::hits::period_figures $train [::rt::read_table [file join $folder hits_twin_waves.txt]] $supply
+    ::hits::train_figures $train $supply
 }
 
-if {[catch main message]} {
-    puts stderr "hits: $message"
-    exit 1
+# the tests source the procedures alone
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "hits: $message"
+        exit 1
+    }
 }

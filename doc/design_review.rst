@@ -86,7 +86,7 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - The landed circuit lost about 27 ps of ring phase per 1 ns hit at tt and up to 2.9 LSB between two successive hits at ss_1v71_0c, while every code still read within 0.53 LSB of the ring's own slowed phase, so no code row showed it.
      - serious
      - Every node drives only one half of a continuously biased, cascoded preamplifier, and the latch sits behind it, so a hit edge moves no gate channel charge on the ring. The line load copies the same preamplifiers.
-     - hits bench (phase lost per isolated 1 ns hit at four hit phases, loop closed, and ring period under a 125 MHz hit train with vctrl held, 5 ps step cap) at every corner, and transfer_codes.
+     - hits bench (phase lost per isolated 1 ns hit at four hit phases, loop closed, and ring period under a 125 MHz hit train against a hit-free twin run, vctrl held, 5 ps step cap) at every corner, and transfer_codes.
    * - The searched DAC code was 0 (railed) at ff_1v89_85c and 20 at ss_1v71_0c, because the beta-multiplier unit does not follow the C (vdd/2) / t_d that the cells need.
      - serious
      - The DAC unit current follows the cells' need (see the design failures), so every corner and crossing ends inside the code range with fine range left either way.
