@@ -49,9 +49,9 @@ layout/rt_core.tcl draws one delay cell from the kit's Magic device generators a
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 94bda2c, which ran `signoff run` on both configurations with JOBS=5 (one job fewer than this 8-core, 23 GB machine gives, because crossing runs shared the machine). The whole-circuit benches (lock, transfer, linearity, hits, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
+The figures below come from one `bash .ci/run` in a clean clone with an empty HOME, at commit 78fb5b8, which ran `signoff run` on both configurations with the six jobs that this 8-core, 23 GB machine gives. The whole-circuit benches (lock, transfer, linearity, hits, powerdown) and the core bench simulate the drawn core as extracted by Magic (capacitance only) with the schematics of the other blocks, although sign-off's own table labels every figure of a command bench as schematic. The block benches (stability, startup, bias, jitter, pfd, converter, pump, slice) simulate schematics. The table was printed by scripts/results_table.tcl from that run's spec/values.csv, with the mismatch samples left out. No figure comes from the real-number model, which does not exist yet.
 
-That run ended in SIGNOFF FAIL for signoff/rimtimer.toml. Besides the rows that signoff/pending lists, hit_train_period missed at ff_1v89_85c: the ring period under a 125 MHz hit train shortened by 0.313 %, against a row of 0.2 % and -0.159 % in the run at commit 98ee764, so the smaller bias diode made the ring more sensitive to the hits there; it stands in signoff/pending. signoff/rimtimer_core.toml ended in SIGNOFF OPEN, with only the listed ring_follow row failing.
+That run ended in SIGNOFF OPEN for both configurations: every row that failed stands in signoff/pending (transfer_codes, dnl, model_agreement and logic_bench for signoff/rimtimer.toml, ring_follow for signoff/rimtimer_core.toml).
 
 | row | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
@@ -92,32 +92,32 @@ That run ended in SIGNOFF FAIL for signoff/rimtimer.toml. Besides the rows that 
 | startup_wait | 46.21 ns (schematic) | 57.31 ns (schematic) | 40.46 ns (schematic) |
 | bias_power | 0.727 mW (schematic) | 0.5752 mW (schematic) | 0.9362 mW (schematic) |
 | hit_phase_loss | 5.672 ps (schematic) | 2.384 ps (schematic) | -6.919 ps (schematic) |
-| hit_train_period | -0.0452 % (schematic) | 0.04234 % (schematic) | -0.3126 % (schematic) |
+| hit_train_period | -0.01338 % (schematic) | -0.02712 % (schematic) | -0.006938 % (schematic) |
 
 The ten fixed-seed samples at tt gave tap-to-tap intervals from 45.6 to 51.3 ps (shortest) and 75.6 to 83.9 ps (longest), all within 37.5 to 87.5 ps, searched codes from 14 to 17, slice offsets of 9.4 to 14.4 mV rms and at most 26 to 42 mV, and a hit skew across the array of at most 3.2 ps.
 
 The core's own configuration (extracted core alone) gives ring frequencies of 252.0, 250.2 and 251.0 MHz at tt, ss_1v71_0c and ff_1v89_85c with the line trimmed to one bench clock period, and ring_follow of 0.96, 1.30 and 0.94. DRC (Magic and the kit's KLayout deck), LVS and extraction pass, and the planted layout fault is caught by LVS. The drawn core's area is 86,480 um².
 
-Two locked rows miss and stand in signoff/pending with their figures and three attempts each, and a third row, hit_train_period at ff_1v89_85c, misses since the bias change (see above). The transfer run at tt missed 2 codes (20 and 51), neither of which the ring's own phase reached: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because the diode half of the cell's load is nearly off at the slow corner's low level, so a cell's delay grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (9.4, 5.5 and 4.4 ps at tt, ss_1v71_0c and ff_1v89_85c), read by the lock bench at a 20 ps step cap; at 50 ps the loop could hold a 30 ps error at tt (see the design failures). The ring jitter estimate meets its stretch goal at every corner. The interval rows read the crossings at one relative phase of ring and line, which pull each other in the drawn core, and interval_max moves by about 1.2 ps over that phase.
+Two locked rows miss and stand in signoff/pending with their figures and three attempts each. The transfer run at tt missed 2 codes (20 and 51), neither of which the ring's own phase reached: the loop's vctrl wanders under the hits, and hits that neighbour in phase lie about 100 ns apart in time, so gaps open in the stimulus. ring_follow misses at ss_1v71_0c on the core, because the diode half of the cell's load is nearly off at the slow corner's low level, so a cell's delay grows with the period it runs at. The DNL, model agreement and logic bench rows wait for the real-number model. The static phase error is met at every corner (9.4, 5.5 and 4.4 ps at tt, ss_1v71_0c and ff_1v89_85c), read by the lock bench at a 20 ps step cap; at 50 ps the loop could hold a 30 ps error at tt (see the design failures). The ring jitter estimate meets its stretch goal at every corner. The interval rows read the crossings at one relative phase of ring and line, which pull each other in the drawn core, and interval_max moves by about 1.2 ps over that phase.
 
 The crossing runs outside sign-off are recorded in doc/crossings.md, from runs at commit 94bda2c, each a `signoff sim` in its own folder as `make crossings` runs them: the bias, stability, startup, pump and linearity benches at all seven crossings, and the lock bench at ss, 1.71 V, 85 C with res and cap high. The pfd, converter and slice benches, and the lock bench at the other six crossings, were not run for that file; the three block benches drive blocks that this change left alone, and at commit b88f161 they met their rows at every crossing except the slice bench's first decision at ss, 1.71 V, 85 C with res and cap high, which stands in signoff/pending. The crossings are ss, 1.71 V, 0 C; ff, 1.71 V, 85 C; ss, 1.71 V, 85 C and ff, 1.89 V, 0 C with typical res and cap; ss, 1.71 V, 0 C with res and cap low; and ff, 1.89 V, 85 C and ss, 1.71 V, 85 C with res and cap high. Of the sign-off corners, ss_1v71_0c runs res and cap high and ff_1v89_85c runs them low. Every bench that ran meets its rows at every crossing, except the lock bench's model_agreement row, which waits for the real-number model. The line search ends between codes 6 and 25 (linearity bench, extracted core), and at ss, 1.71 V, 85 C with res and cap high the DLL locks 281.9 ns after en with code 25, a static phase error of 1.6 ps and the ring at 252.5 MHz (lock bench, extracted core).
 
 ## CPU time
 
-Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above (commit 94bda2c), sampled every 5 s from the process table, on an 8-core machine that ran seven such runs of the sign-off and up to three crossing runs at once. Sampling began about 4 minutes after the run started, but a process's CPU time is cumulative, so only runs that ended before then could be missed; none of the runs in the table is missing. The tclsh and signoff processes around them add a few seconds a run.
+Each run uses one thread. The figures are the CPU minutes of the ngspice processes of each run in the sign-off run above (commit 78fb5b8), sampled every 5 s from the process table from the start of the run, on an 8-core machine that ran eight such runs at once. The tclsh and signoff processes around them add a few seconds a run.
 
 | bench | tt_1v80_27c | ss_1v71_0c | ff_1v89_85c |
 |---|---|---|---|
-| lock, at a 20 ps step cap (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 50 | 49 | 48 |
-| transfer (operating point, 100 hits from 20 ns, one hit period of power) | 31 | | |
-| linearity (operating point, node crossings from a ring snapshot) | 6 | 5 | 6 |
-| linearity, ten fixed-seed samples at tt, with the offset ramp run | 6 to 8 each, 72 in all | | |
-| hits (operating point, phase lost per hit, hit train at 5 ps) | 20 | 20 | 19 |
+| lock, at a 20 ps step cap (whole circuit from power-down until lock, 8 quiet compares, 16 hits) | 48 | 47 | 48 |
+| transfer (operating point, 100 hits from 20 ns, one hit period of power) | 28 | | |
+| linearity (operating point, node crossings from a ring snapshot) | 5 | 5 | 5 |
+| linearity, ten fixed-seed samples at tt, with the offset ramp run | 7 to 8 each, 72 in all | | |
+| hits (operating point, phase lost per hit, hit train and its hit-free twin at 5 ps) | 26 | 27 | 26 |
 | core (configuration of kind analog) | 8 | 8 | 8 |
-| powerdown, and the same under the planted hit-gate fault | | | 4 and 4 |
+| powerdown, and the same under the planted hit-gate fault | | | 4 and 3.5 |
 | stability, startup, bias, jitter, pfd, converter, pump, slice | under 2 each | | |
 
-The ngspice runs of both configurations summed to about 376 CPU-minutes, and the flow (OpenROAD) adds about 4. The spec check of signoff/rimtimer.toml took 82 minutes and the whole `.ci/run` about 92 minutes on eight cores with five jobs. The sum misses the budget of 180 CPU-minutes in all, and every lock run exceeds 45 minutes, so a sign-off run would not finish within CI's 120 minutes on two cores. Moving the lock bench from a 50 ps to a 20 ps step cap added about 15 CPU-minutes a corner (see the design failures). Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much. `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
+The ngspice runs of both configurations summed to about 390 CPU-minutes, and the flow (OpenROAD) adds about 4. The spec check of signoff/rimtimer.toml took 75 minutes and the whole `.ci/run` about 79 minutes on eight cores with six jobs. The sum misses the budget of 180 CPU-minutes in all, and every lock run exceeds 45 minutes, so a sign-off run would not finish within CI's 120 minutes on two cores. Moving the lock bench from a 50 ps to a 20 ps step cap added about 15 CPU-minutes a corner, and the hits bench's hit-free twin of its train run about 6 (see the design failures). Seventeen operating-point searches of 4 to 5 CPU-minutes each (hits, transfer, linearity and its samples) make up about a fifth of the sum, and a search in one transient cost as much. `make test` runs the core's configuration beside the main one with two jobs, and the main one with one job for every core and every 3.5 GB of memory.
 
 ## Use
 
