@@ -226,7 +226,7 @@ Near lock, the lag of tap 8 still wanders by up to 3 ps at tt and drifts by 8 ps
 
 From the ring snapshot at ff_1v89_85c, with no hits, the ring period falls by 10.5, 7.2, 3.0 and 0.9 ps over the first four periods of the train run of the hits bench, mostly because the line starts from rest and vbn and vbp dip by 2 and 4 mV and recover over about 10 ns. The quiet window therefore reads about 0.15 % long there, and the hits themselves change the period by about -0.01 %. Not mended at first: quiet windows from about 13.5 ns would cost about 3 CPU-minutes a corner.
 
-After the bias diode was cut to 1.25 um (commit 94bda2c) the sign-off run read hit_train_period at -0.313 % at ff_1v89_85c, beyond its 0.2 % row. The same train deck with hit held low read -0.306 % (3.99497 ns quiet, 3.98276 ns over the train window), while vbn still rose by 3 mV between 3 and 28 ns, so the ring's settling from its snapshot, not the hits, made the figure. The train run's own ring read 3.98248 ns, -0.007 % against the hit-free run over the same window. The hits bench now runs that twin without hits and reads the busy period against it. Since the twin takes out the settling, the train starts at 9 ns instead of 17 ns and both runs stop at 20.5 ns, so the pair costs about 4.5 CPU-minutes a corner more than the one run did when run alone, and the hits bench rose from 19 to 20 to 26 to 27 CPU-minutes a corner in the sign-off run at commit 78fb5b8. At ff_1v89_85c the twin figure read -0.0070 % with the train at 17 ns and -0.0069 % at 9 ns (`signoff sim` of the hits bench).
+After the bias diode was cut to 1.25 um (commit 94bda2c) the sign-off run read hit_train_period at -0.313 % at ff_1v89_85c, beyond its 0.2 % row. The same train deck with hit held low read -0.306 % (3.99497 ns quiet, 3.98276 ns over the train window), while vbn still rose by 3 mV between 3 and 28 ns, so the ring's settling from its snapshot, not the hits, made the figure. The train run's own ring read 3.98248 ns, -0.007 % against the hit-free run over the same window. The hits bench now runs that twin without hits and reads the busy period against it. Since the twin takes out the settling, the train starts at 9 ns instead of 17 ns and both runs stop at 20.5 ns, so the pair costs about 4.5 CPU-minutes a corner more than the one run did when run alone, and the hits bench rose from 19 or 20 to 26 or 27 CPU-minutes a corner in the sign-off run at commit 78fb5b8. At ff_1v89_85c the twin figure read -0.0070 % with the train at 17 ns and -0.0069 % at 9 ns (`signoff sim` of the hits bench).
 
 ## Swapped decisions at a slice's threshold
 
